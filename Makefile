@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/buffer.spice
+
+.PHONY: setup typical test devices signoff clean
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# MAIN BENCH AT TYPICAL
+typical: setup
+	signoff sim signoff/rasbiq.toml function --corner tt
+
+# TESTS
+test: setup devices
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+devices:
+	$(PYTHON) scripts/check_devices.py $(DEVICE_CELLS)
+
+# SIGN-OFF
+signoff: setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

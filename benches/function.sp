@@ -1,0 +1,24 @@
+Whole-chain transient of Rasbiq from a supply ramp
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+* 60 mVpp at 20 kHz from 40 us on, added to the ramped 1.65 V common mode
+Vsig_dc vsig_dc 0 dc 1.65 pwl(0 0 {ramp} 1.65)
+Vsig vsig vsig_dc dc 0 sin(0 30m 20k 40u)
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+save v(vout) v(vin) v(vsig) v(vsupply) i(vsupply)
+tran 10n 200u 0 20n
+wrdata function.txt v(vout) v(vin) v(vsig) v(vsupply) i(vsupply)
+.endc
+.end

@@ -1,0 +1,27 @@
+* DEFAULTS
+.param code=7 adc_switch=1 supply_ac=0 ramp=10u
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* SUPPLY
+* Operating points and AC take the dc values; a transient starts at zero and ramps.
+Vsupply vsupply 0 dc {vdd} ac {supply_ac} pwl(0 0 {ramp} {vdd})
+Rsupply vsupply vdd 1
+
+* REFERENCE CURRENT
+Iref vdd iref dc 1u pwl(0 0 {ramp} 1u)
+Riref vdd iref 50meg
+
+* SIGNAL REFERENCE
+Vvref vref_source 0 dc 1.65 pwl(0 0 {ramp} 1.65)
+Rvref vref_source vref 1k
+
+* TRIM PINS
+Vtrim0 trim0_source 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
+Vtrim1 trim1_source 0 dc {vdd*bit1} pwl(0 0 {ramp} {vdd*bit1})
+Vtrim2 trim2_source 0 dc {vdd*bit2} pwl(0 0 {ramp} {vdd*bit2})
+Vtrim3 trim3_source 0 dc {vdd*bit3} pwl(0 0 {ramp} {vdd*bit3})
+Rtrim0 trim0_source trim0 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim3 trim3_source trim3 1k

@@ -1,0 +1,42 @@
+Loop gain of the Rasbiq output buffer into the ADC load
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+.param inject=0
+
+* SIGNAL
+Vsig vsig 0 dc 1.65
+Rvin vsig vin 10k
+
+* IP WITH THE BUFFER LOOP OPENED
+* The same blocks and wire loads as the top cell, with a probe in the buffer's feedback.
+Xbias vdd 0 iref trim0 trim1 trim2 trim3 vbt vbb bias
+Xcore vdd 0 vin vref vbt n2 core
+Xbuffer vdd 0 n2 inn vout vbb buffer
+XCP1 vbt 0 cparasitic c=10f
+XCP2 vbb 0 cparasitic c=5f
+XCP3 n2 0 cparasitic c=5f
+XCP4 vout 0 cparasitic c=10f
+
+
+* TIAN PROBE
+Vprobe vout inn dc 0 ac {1-inject}
+Iprobe 0 vout dc 0 ac {inject}
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+alterparam inject = 0
+reset
+ac dec 40 1k 1g
+wrdata loop_voltage.txt v(vout) i(vprobe)
+destroy all
+
+alterparam inject = 1
+reset
+ac dec 40 1k 1g
+wrdata loop_current.txt v(vout) i(vprobe)
+.endc
+.end

@@ -1,0 +1,23 @@
+Input-referred noise of Rasbiq
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+Vsig vsig 0 dc 1.65 ac 1
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+noise v(vout) Vsig dec 20 1 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

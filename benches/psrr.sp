@@ -1,0 +1,23 @@
+Supply rejection of Rasbiq
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+.param supply_ac=1
+
+* SIGNAL
+Vsig vsig 0 dc 1.65
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+ac dec 20 10 1meg
+wrdata psrr.txt v(vout) v(vsupply)
+.endc
+.end

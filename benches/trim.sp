@@ -1,0 +1,30 @@
+Trim search of Rasbiq at every code
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+Vsig vsig 0 dc 1.65 ac 1
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+
+.control
+* A failed operating point must stop the run, not fall back to a transient one.
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $trim
+  reset
+  op
+  wrdata trim_op_$trim v(vout) v(vin)
+  ac dec 40 1k 10meg
+  wrdata trim_ac_$trim v(vout) v(vsig)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt core vdd vss vin vref vbt n2
+
+* TRANSCONDUCTORS
+* G3 and GQ face the same way on purpose. They are identical, share n1 with the same
+* polarity and carry the same residual, so the error that G3 leaves on n1 cancels the
+* residual of GQ there. Only G1 and G2 add to the output offset (2e/A rather than 4e/A).
+XG1 vdd vss vref vin n1 vbt transconductor ; input
+XG2 vdd vss n2 vref n1 vbt transconductor ; feedback integrator
+XGQ vdd vss vref n1 n1 vbt transconductor ; damping, 1/gm load
+XG3 vdd vss vref n1 n2 vbt transconductor ; forward integrator
+
+* C1 FOUR UNITS
+* C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole.
+XC1a n1 vss cap_cmim w=24.2u l=24.2u ; 0.88 pF unit, sets 200 kHz at typical and nominal code
+XC1b n1 vss cap_cmim w=24.2u l=24.2u
+XC1c n1 vss cap_cmim w=24.2u l=24.2u
+XC1d n1 vss cap_cmim w=24.2u l=24.2u
+
+* C2 ELEVEN UNITS
+XC2a n2 vss cap_cmim w=24.2u l=24.2u
+XC2b n2 vss cap_cmim w=24.2u l=24.2u
+XC2c n2 vss cap_cmim w=24.2u l=24.2u
+XC2d n2 vss cap_cmim w=24.2u l=24.2u
+XC2e n2 vss cap_cmim w=24.2u l=24.2u
+XC2f n2 vss cap_cmim w=24.2u l=24.2u
+XC2g n2 vss cap_cmim w=24.2u l=24.2u
+XC2h n2 vss cap_cmim w=24.2u l=24.2u
+XC2i n2 vss cap_cmim w=24.2u l=24.2u
+XC2j n2 vss cap_cmim w=24.2u l=24.2u
+XC2k n2 vss cap_cmim w=24.2u l=24.2u
+
+* WIRE LOAD
+XCP1 n1 vss cparasitic c=20f
+XCP2 n2 vss cparasitic c=20f
+
+.ends core

@@ -1,0 +1,26 @@
+.subckt transconductor vdd vss inp inn out vbt
+
+* TAIL
+XMT tail vbt vdd vdd sg13_hv_pmos w=4u l=2u ; copy of the bias diode, so the tail follows the trim code
+
+* INPUT PAIR
+XM1 mirror inp tail tail sg13_hv_pmos w=30u ng=3 l=10u ; 300 um2 for offset sigma, about 8 uS at 0.63 uA, well on source
+XM2 out inn tail tail sg13_hv_pmos w=30u ng=3 l=10u ; matches XM1
+
+* MIRROR LOAD
+* Four 0.5u x 10u segments put the diode node at 1.65 V at typical and nominal code.
+* The output then rests at the diode voltage and the cell has no systematic offset.
+XM3a mirror mirror diode1 vss sg13_hv_nmos w=0.5u l=10u ; 40 um in all for rds, pole near 2 MHz
+XM3b diode1 mirror diode2 vss sg13_hv_nmos w=0.5u l=10u
+XM3c diode2 mirror diode3 vss sg13_hv_nmos w=0.5u l=10u
+XM3d diode3 mirror vss vss sg13_hv_nmos w=0.5u l=10u
+XM4a out mirror sink1 vss sg13_hv_nmos w=0.5u l=10u ; matches the diode stack
+XM4b sink1 mirror sink2 vss sg13_hv_nmos w=0.5u l=10u
+XM4c sink2 mirror sink3 vss sg13_hv_nmos w=0.5u l=10u
+XM4d sink3 mirror vss vss sg13_hv_nmos w=0.5u l=10u
+
+* WIRE LOAD
+XCP1 tail vss cparasitic c=5f
+XCP2 mirror vss cparasitic c=5f
+
+.ends transconductor

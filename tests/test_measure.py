@@ -1,0 +1,372 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+# HELPERS
+
+def butterworth(frequency, corner):
+    s = 1j * frequency / corner
+    return 1.0 / (s * s + math.sqrt(2) * s + 1.0)
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def complex_columns(*vectors):
+    columns = []
+    for vector in vectors:
+        columns += [np.real(vector), np.imag(vector)]
+    return columns
+
+
+# TABLE READER
+
+def test_reads_real_and_complex_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "v(a)", "v(a)", "i(v1)"], [[1.0, 0.5, -0.25, 3.0], [2.0, 0.1, 0.2, 4.0]])
+    table = measure.read_table(str(path))
+    assert table["v(a)"][0] == pytest.approx(0.5 - 0.25j)
+    assert table["i(v1)"][1] == pytest.approx(4.0)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0.0 1.0\n1e-6 nonsense\n",
+    "time v(a)\n0.0 1.0\n1e-6\n",
+    "time v(a)\n",
+])
+def test_garbled_ragged_or_empty_table_fails(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+# FREQUENCY RESPONSE
+
+FREQUENCY = np.logspace(3, 7, 161)
+
+
+def test_corner_of_a_butterworth_response():
+    response = butterworth(FREQUENCY, 200e3)
+    assert measure.corner_frequency(FREQUENCY, response) == pytest.approx(200e3, rel=0.005)
+
+
+def test_corner_of_a_first_order_response():
+    response = 1.0 / (1.0 + 1j * FREQUENCY / 50e3)
+    assert measure.corner_frequency(FREQUENCY, response) == pytest.approx(50e3, rel=0.005)
+
+
+def test_corner_needs_a_falling_response():
+    with pytest.raises(measure.MeasureError):
+        measure.corner_frequency(FREQUENCY, np.ones(len(FREQUENCY)))
+
+
+def test_butterworth_droop_at_half_the_corner():
+    response = butterworth(FREQUENCY, 200e3)
+    assert measure.relative_gain_db(FREQUENCY, response, 100e3) == pytest.approx(-0.257, abs=0.01)
+    assert measure.peaking_db(response) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_peaking_of_a_high_q_response():
+    s = 1j * FREQUENCY / 157e3
+    response = 1.0 / (s * s + s / 1.0 + 1.0)
+    # Q = 1 peaks by 1.25 dB
+    assert measure.peaking_db(response) == pytest.approx(1.25, abs=0.02)
+
+
+def test_droop_catches_a_peaking_response():
+    # Q = 1 with its corner moved to 200 kHz passes the corner row but gains 1.2 dB at 100 kHz
+    s = 1j * FREQUENCY / 157.2e3
+    response = 1.0 / (s * s + s + 1.0)
+    assert measure.corner_frequency(FREQUENCY, response) == pytest.approx(200e3, rel=0.01)
+    assert measure.relative_gain_db(FREQUENCY, response, 100e3) == pytest.approx(1.2, abs=0.1)
+
+
+def test_droop_catches_a_flat_low_q_response():
+    s = 1j * FREQUENCY / 310e3
+    response = 1.0 / (s * s + 2 * s + 1.0)
+    assert measure.relative_gain_db(FREQUENCY, response, 100e3) == pytest.approx(-0.87, abs=0.05)
+
+
+def test_nearest_code_in_both_orders():
+    assert measure.nearest_code({3: 180e3, 4: 205e3}) == 4
+    assert measure.nearest_code({4: 205e3, 3: 180e3}) == 4
+    assert measure.nearest_code({9: 196e3, 2: 230e3}) == 9
+    assert measure.nearest_code({2: 230e3, 9: 196e3}) == 9
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    assert measure.nearest_code({7: 210e3, 6: 190e3}) == 6
+
+
+def test_nearest_code_needs_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code({})
+
+
+# LOOP GAIN
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def probe_runs(loop_gain, driver_ohms, load_ohms):
+    """Tian's two injections solved for a unilateral loop with loading at both sides."""
+    voltage_x, voltage_current, current_x, current_current = [], [], [], []
+    for gain in loop_gain:
+        # node y feeds an amplifier of gain -gain/k whose output drives x through driver_ohms
+        k = load_ohms / (load_ohms + driver_ohms)
+        amplifier = gain / k
+        results = []
+        for voltage, current in ((1.0, 0.0), (0.0, 1.0)):
+            matrix = np.array([[-1 / driver_ohms, -amplifier / driver_ohms, -1],
+                               [0, -1 / load_ohms, 1],
+                               [1, -1, 0]], complex)
+            solution = np.linalg.solve(matrix, np.array([-current, 0, voltage], complex))
+            results.append(solution)
+        voltage_x.append(results[0][0])
+        voltage_current.append(results[0][2])
+        current_x.append(results[1][0])
+        current_current.append(results[1][2])
+    return [np.array(vector) for vector in (voltage_x, voltage_current, current_x, current_current)]
+
+
+def test_tian_recovers_a_loaded_loop():
+    expected = two_pole_loop(FREQUENCY, 1000.0, 3e3, 6e6)
+    runs = probe_runs(expected, driver_ohms=2e3, load_ohms=1e6)
+    assert np.allclose(measure.tian_loop_gain(*runs), expected, rtol=1e-6)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    loop_gain = two_pole_loop(FREQUENCY, 1000.0, 3e3, 6e6)
+    margin, unity = measure.phase_margin(FREQUENCY, loop_gain)
+    # unity at 2.731 MHz, where the two poles take 89.94 and 24.47 degrees
+    assert unity == pytest.approx(2.731e6, rel=0.01)
+    assert margin == pytest.approx(65.59, abs=0.3)
+
+
+def test_phase_margin_of_a_marginal_loop():
+    loop_gain = two_pole_loop(FREQUENCY, 1000.0, 3e3, 1e6)
+    margin, _ = measure.phase_margin(FREQUENCY, loop_gain)
+    assert 30 < margin < 45
+
+
+def test_phase_margin_needs_a_crossing():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, 0.5 * np.ones(len(FREQUENCY)))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, 5.0 * np.ones(len(FREQUENCY)))
+
+
+# TRANSIENT
+
+TIME = np.linspace(0, 200e-6, 40001)
+
+
+def test_harmonics_and_thd_of_a_known_tone():
+    tone = 0.03 * np.sin(2 * np.pi * 20e3 * TIME) + 0.0003 * np.sin(2 * np.pi * 40e3 * TIME) + 1.65
+    amplitudes = measure.harmonics(TIME, tone, 20e3, 100e-6, 2)
+    assert abs(amplitudes[0]) == pytest.approx(0.03, rel=1e-3)
+    assert measure.thd_dbc(amplitudes) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_adds_harmonics_in_power():
+    tone = (0.03 * np.sin(2 * np.pi * 20e3 * TIME) + 0.0003 * np.sin(2 * np.pi * 40e3 * TIME)
+            + 0.0003 * np.cos(2 * np.pi * 60e3 * TIME))
+    amplitudes = measure.harmonics(TIME, tone, 20e3, 100e-6, 2)
+    assert measure.thd_dbc(amplitudes) == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.05)
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(TIME, np.sin(TIME), 20e3, 150e-6, 2)
+
+
+def test_average_power_of_a_pulsed_current():
+    current = np.where((TIME % 1e-6) < 0.25e-6, 40e-6, 0.0)
+    supply = 3.3 * np.ones(len(TIME))
+    assert measure.average_power(TIME, supply, current, 100e-6, 200e-6) == pytest.approx(33e-6, rel=0.02)
+
+
+def test_value_at_picks_the_instant():
+    ramp = TIME * 1e3
+    assert measure.value_at(TIME, ramp, 40e-6) == pytest.approx(0.04)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(TIME, ramp, 300e-6)
+
+
+# NOISE
+
+def test_white_noise_integrates_to_its_bandwidth():
+    frequency = np.logspace(0, 6, 121)
+    density = 100e-9 * np.ones(len(frequency))
+    # 100 nV/rtHz over 200 kHz is 44.7 uVrms
+    assert measure.integrated_noise(frequency, density, 1.0, 200e3) == pytest.approx(44.7e-6, rel=0.01)
+
+
+def test_band_edges_between_sweep_points():
+    frequency = np.logspace(0, 6, 61)
+    density = 100e-9 * np.ones(len(frequency))
+    assert measure.integrated_noise(frequency, density, 1.0, 200e3) == pytest.approx(44.721e-6, rel=1e-4)
+    assert measure.integrated_noise(frequency, density, 1.0, 50e3) == pytest.approx(22.360e-6, rel=1e-4)
+
+
+def test_flicker_noise_integrates_to_its_log_ratio():
+    frequency = np.logspace(0, 6, 61)
+    density = 1e-6 / np.sqrt(frequency)
+    # 1 uV/rtHz at 1 Hz falling as 1/f in power: sqrt(1e-12 ln(2e5)) is 3.49 uVrms
+    assert measure.integrated_noise(frequency, density, 1.0, 200e3) == pytest.approx(3.494e-6, rel=0.01)
+
+
+def test_noise_band_outside_the_sweep_fails():
+    frequency = np.logspace(1, 5, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(frequency, np.ones(41), 1.0, 200e3)
+
+
+# BENCH FOLDERS
+
+def write_trim_folder(folder, corners, offsets):
+    for code in range(16):
+        response = butterworth(FREQUENCY, corners[code])
+        write_table(folder / f"trim_ac_{code}", ["frequency", "v(vout)", "v(vout)", "v(vsig)", "v(vsig)"],
+                    np.column_stack([FREQUENCY] + complex_columns(response, np.ones(len(FREQUENCY)))))
+        write_table(folder / f"trim_op_{code}", ["v(vout)", "v(vout)", "v(vin)"],
+                    [[1.65 + offsets[code], 1.65 + offsets[code], 1.65]])
+
+
+def test_trim_picks_the_code_nearest_200_khz(tmp_path):
+    corners = [120e3 + 10e3 * code for code in range(16)]
+    offsets = [0.0001 * code for code in range(16)]
+    write_trim_folder(tmp_path, corners, offsets)
+    figures = measure.trim(str(tmp_path))
+    assert figures["code"] == 8
+    assert figures["f3db_khz"] == pytest.approx(200.0, rel=0.005)
+    assert figures["offset_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["gain100k_db"] == pytest.approx(-0.257, abs=0.01)
+
+
+def test_trim_refuses_a_run_far_from_its_operating_point(tmp_path):
+    corners = [120e3 + 10e3 * code for code in range(16)]
+    offsets = [0.0] * 16
+    offsets[13] = -0.06
+    write_trim_folder(tmp_path, corners, offsets)
+    figures = measure.trim(str(tmp_path))
+    assert figures == {"op_error_mv": pytest.approx(60.0)}
+
+
+def test_trim_operating_point_error_in_both_signs(tmp_path):
+    offsets = [0.0] * 16
+    offsets[2], offsets[9] = 0.004, -0.007
+    write_trim_folder(tmp_path, [200e3] * 16, offsets)
+    assert measure.trim(str(tmp_path))["op_error_mv"] == pytest.approx(7.0)
+    offsets[2], offsets[9] = -0.004, 0.007
+    write_trim_folder(tmp_path, [200e3] * 16, offsets)
+    assert measure.trim(str(tmp_path))["op_error_mv"] == pytest.approx(7.0)
+
+
+def test_trim_with_a_code_missing_fails(tmp_path):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16)
+    os.remove(tmp_path / "trim_ac_5")
+    with pytest.raises(measure.MeasureError):
+        measure.trim(str(tmp_path))
+
+
+def test_dc_gain_and_offset(tmp_path):
+    write_table(tmp_path / "dc_op.txt", ["v(vout)", "v(vout)", "v(vin)"], [[1.6512, 1.6512, 1.65]])
+    write_table(tmp_path / "dc_tf.txt", ["transfer_function", "transfer_function"], [[0.5, 0.5]])
+    figures = measure.dc(str(tmp_path))
+    assert figures["offset_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_dc_offset_sign_follows_the_output(tmp_path):
+    write_table(tmp_path / "dc_op.txt", ["v(vout)", "v(vout)", "v(vin)"], [[1.6488, 1.6488, 1.65]])
+    write_table(tmp_path / "dc_tf.txt", ["transfer_function", "transfer_function"], [[1.0, 1.0]])
+    assert measure.dc(str(tmp_path))["offset_mv"] == pytest.approx(-1.2, abs=1e-6)
+
+
+def test_function_bench_figures(tmp_path):
+    time = np.linspace(0, 200e-6, 20001)
+    tone = np.where(time > 40e-6, 0.03 * np.sin(2 * np.pi * 20e3 * (time - 40e-6)), 0.0)
+    source = 1.65 + tone
+    vout = 1.652 + 0.5 * tone + 0.5 * 0.01 * np.where(time > 40e-6, np.sin(4 * np.pi * 20e3 * (time - 40e-6)), 0)
+    supply = 3.3 * np.ones(len(time))
+    current = -30e-6 * np.ones(len(time))
+    write_table(tmp_path / "function.txt", ["time", "v(vout)", "v(vin)", "v(vsig)", "v(vsupply)", "i(vsupply)"],
+                np.column_stack([time, vout, source, source, supply, current]))
+    figures = measure.function(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["startup_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["power_uw"] == pytest.approx(99.0, rel=0.001)
+    # second harmonic 5 mV against 15 mV
+    assert figures["thd_dbc"] == pytest.approx(20 * math.log10(0.005 / 0.015), abs=0.05)
+
+
+def test_psrr_at_one_kilohertz(tmp_path):
+    frequency = np.logspace(1, 6, 51)
+    ripple = 0.01 * (1 + 1j * frequency / 1e5)
+    write_table(tmp_path / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vsupply)", "v(vsupply)"],
+                np.column_stack([frequency] + complex_columns(ripple, np.ones(len(frequency)))))
+    assert measure.psrr(str(tmp_path))["psrr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_main_reports_a_missing_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["dc"]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert measure.main(["dc"]) == 2
+    assert measure.main(["nobench"]) == 2
+
+
+def write_cell_folder(folder, tails, gms, gos, vks):
+    for code in range(16):
+        write_table(folder / f"cell_op_{code}", ["i(vcell)", "i(vcell)", "v(xcell.mirror)"], [[tails[code], tails[code], vks[code]]])
+        write_table(folder / f"cell_gm_{code}", ["frequency", "i(vhold)", "i(vhold)"], [[1.0, gms[code], 0.0]])
+        write_table(folder / f"cell_go_{code}", ["frequency", "i(vhold)", "i(vhold)"], [[1.0, -gos[code], 0.0]])
+
+
+def test_cell_gain_vk_and_exponent(tmp_path):
+    tails = [87e-9 * (8 + code) for code in range(16)]
+    gms = [8e-6 * (tail / tails[7]) ** 0.68 for tail in tails]
+    gos = [gm / 2000 for gm in gms]
+    gos[15] = gms[15] / 700
+    vks = [1.65 + 0.01 * code for code in range(16)]
+    write_cell_folder(tmp_path, tails, gms, gos, vks)
+    figures = measure.cell(str(tmp_path))
+    assert figures["gm_exponent"] == pytest.approx(0.68, abs=1e-6)
+    assert figures["gain_top"] == pytest.approx(700, rel=1e-6)
+    assert figures["gain_code7"] == pytest.approx(2000, rel=1e-6)
+    assert figures["vk_top_mv"] == pytest.approx(150, abs=1e-6)
+    assert figures["gm_code7_us"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_cell_with_a_reversed_output_fails(tmp_path):
+    tails = [1e-6] * 16
+    write_cell_folder(tmp_path, tails, [-8e-6] * 16, [4e-9] * 16, [1.65] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.cell(str(tmp_path))
+
+
+def test_exponent_needs_positive_points():
+    with pytest.raises(measure.MeasureError):
+        measure.power_law_exponent([1e-6], [8e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.power_law_exponent([1e-6, 0.0], [8e-6, 9e-6])
