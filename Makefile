@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/buffer.spice
 
-.PHONY: setup typical test devices signoff clean
+.PHONY: setup typical test devices signoff plots clean
 
 # SET-UP
 setup: build/.setup
@@ -28,6 +28,13 @@ devices:
 # SIGN-OFF
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# PLOTS
+# Drawn from the trim run of the last `make signoff`.
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
+	  "Trim bench, tt 3.3 V 27 C, schematic, all 16 codes (scripts/plot_response.py)"
 
 clean:
 	rm -rf build
