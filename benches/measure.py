@@ -1,5 +1,3 @@
-"""Figures of the Rasbiq benches, computed from the tables that each deck writes with wrdata."""
-
 import math
 import os
 import sys

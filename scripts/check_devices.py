@@ -1,5 +1,3 @@
-"""Fail on any sg13_hv MOS instance outside the range that the kit's hv models were fitted for."""
-
 import re
 import sys
 

@@ -1,5 +1,3 @@
-"""Plot the trim bench's responses at every code from one run folder into a PNG."""
-
 import os
 import sys
 
