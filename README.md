@@ -20,7 +20,7 @@ Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-i
 
 ## Results
 
-All figures come from `signoff run signoff/rasbiq.toml` on the schematic (every block as transistors, with estimated wire loads), at the three locked corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks. The core is not drawn yet, so no figure is from an extracted layout.
+All figures come from the `signoff run signoff/rasbiq.toml` that .ci/run makes on a fresh clone, on the schematic (every block as transistors, with estimated wire loads), at the three locked corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks. The core is not drawn yet, so no figure is from an extracted layout.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The project adds its own rows to the locked ones. They hold the design review's 
 | project row | limit | worst | where | status |
 |---|---|---|---|---|
 | butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.172 dB | fast 27 C | met, schematic |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 195.7 kHz | tt 27 C | met, schematic |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 204.1 kHz (range 195.7 to 204.1) | slow -40 C, code 6 | met, schematic |
 | trim_code_inside | codes 1 to 14 | code 14 at slow 85 C, code 1 at fast -40 C | | met, schematic |
 | offset_schematic | +- 1.5 mV | -0.56 mV | slow 85 C | met, schematic |
 | peaking | at most 0.2 dB | 0.0002 dB | tt 27 C | met, schematic |
