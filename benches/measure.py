@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 TARGET_HZ = 200e3
-OFFSET_LIMIT_V = 0.05
+OPERATING_POINT_LIMIT_V = 0.05
 
 
 class MeasureError(Exception):
@@ -203,7 +203,7 @@ def trim(folder):
         offsets[code] = float(column(op, "v(vout)", path)[0] - column(op, "v(vin)", path)[0])
     worst = max(offsets, key=lambda code: abs(offsets[code]))
     op_error = {"op_error_mv": abs(offsets[worst]) * 1e3}
-    if abs(offsets[worst]) > OFFSET_LIMIT_V:
+    if abs(offsets[worst]) > OPERATING_POINT_LIMIT_V:
         # The AC of a half-started circuit means nothing, so no other figure is given.
         print(f"vout is {offsets[worst] * 1e3:.1f} mV from vin at code {worst}; the operating point is not trusted", file=sys.stderr)
         return op_error
