@@ -60,10 +60,10 @@ The plan was reviewed before any design work, by reading and by hand arithmetic 
      - low
      - Every deck turns the fallback off (``optran 1 1 1 0 0 0``). The trim bench prints op_error_mv, the worst vout - vin over its 16 operating points, and gives no other figure past 50 mV.
      - Project row operating_point (at most 50 mV) and the planted fault transient_operating_point, which removes the convergence aids and leaves the fallback on.
-     - The fault is caught at all nine points: op_error_mv of 1637 to 1640 mV at code 0, where vout sat at 11 mV. With the aids removed and the fallback off, every operating point fails with an ngspice error instead. Met.
+     - The fault is caught at all nine points: op_error_mv of 1637 to 1640 mV at code 0, where vout sat at 11 mV. In a separate ``signoff sim`` of the trim bench at tt and 27 C on a copy with the aids removed and the fallback off, every operating point failed with an ngspice error instead. Met.
    * - S1
      - No row held the Butterworth shape. With the node capacitances equal, Q is about 1, the trim still finds 200 kHz, and a response with 1.25 dB of peaking passes every row.
      - medium
      - The trim bench prints gain100k_db, the gain at 100 kHz against DC at the picked code, and the project row butterworth_shape holds it within 0.3 dB of the Butterworth -0.26 dB at every corner and temperature. It catches a low Q as well as a high one.
      - Project row butterworth_shape; planted fault split_capacitor_array (three C2 units wired to n1); known-answer tests of the measure (Q of 1 gives +1.2 dB, Q of 0.5 gives -0.87 dB).
-     - -0.17 to -0.27 dB over the nine points. Under the fault, run at typical, the trim still finds 196.6 kHz at code 3 and every locked row of the trim bench passes, while peaking is 2.0 dB and gain100k_db is +1.77 to +1.85 dB at the three temperatures. butterworth_shape and the peaking row fail. Met.
+     - -0.17 to -0.27 dB over the nine points. Under the fault, in a ``signoff sim`` of the trim bench at tt on a patched copy (schematic), the trim still finds 196.6 kHz at code 3 and every locked row of the trim bench passes, while peaking is 2.0 dB and gain100k_db is +1.77 to +1.85 dB at the three temperatures. butterworth_shape and the peaking row fail. Met.
