@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/buffer.spice
 
-.PHONY: setup typical test devices signoff plots clean
+.PHONY: setup typical test devices layout signoff plots clean
 
 # SET-UP
 setup: build/.setup
@@ -25,8 +25,16 @@ test: setup devices
 devices:
 	$(PYTHON) scripts/check_devices.py $(DEVICE_CELLS)
 
+# LAYOUT
+# The GDS is built, never committed.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd output=$@
+
 # SIGN-OFF
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # PLOTS

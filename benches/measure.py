@@ -134,6 +134,21 @@ def phase_margin(frequency, loop_gain):
     return float(180.0 + phase_at), float(10 ** log_frequency)
 
 
+def gain_margin(frequency, loop_gain, unity):
+    """Gain margin in dB: the least distance below one wherever the phase falls through -180 degrees above unity."""
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    gain = to_db(loop_gain)
+    margins = []
+    for index in range(1, len(frequency)):
+        if frequency[index] <= unity or not phase[index - 1] > -180.0 >= phase[index]:
+            continue
+        share = (phase[index - 1] + 180.0) / (phase[index - 1] - phase[index])
+        margins.append(-(gain[index - 1] + share * (gain[index] - gain[index - 1])))
+    if not margins:
+        raise MeasureError("the phase never reaches -180 degrees above unity gain; the sweep is too short")
+    return float(min(margins))
+
+
 # TRANSIENT
 
 def window(time, values, start, stop):
@@ -286,6 +301,13 @@ def dc(folder):
     return {"offset_mv": offset * 1e3, "gain_db": 20 * math.log10(gain)}
 
 
+def core(folder):
+    path = os.path.join(folder, "core_op.txt")
+    op = read_table(path)
+    offset = float(column(op, "v(n2)", path)[0] - column(op, "v(vin)", path)[0])
+    return {"offset_mv": offset * 1e3}
+
+
 def loop(folder):
     runs = []
     for name in ("loop_voltage.txt", "loop_current.txt"):
@@ -297,7 +319,12 @@ def loop(folder):
         raise MeasureError("the two injections swept different frequencies")
     gain = tian_loop_gain(voltage_x, voltage_current, current_x, current_current)
     margin, unity = phase_margin(frequency, gain)
-    return {"pm_deg": margin, "ugf_mhz": unity / 1e6, "loop_dc_db": float(to_db(gain[:1])[0])}
+    return {
+        "pm_deg": margin,
+        "gm_db": gain_margin(frequency, gain, unity),
+        "ugf_mhz": unity / 1e6,
+        "loop_dc_db": float(to_db(gain[:1])[0]),
+    }
 
 
 FUNCTION_TONE_HZ = 20e3
@@ -344,7 +371,7 @@ def psrr(folder):
     return {"psrr_db": -log_interpolate(table["scale"], to_db(ripple), 1e3)}
 
 
-BENCHES = {"cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
+BENCHES = {"core": core, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
 
 
 def main(arguments):

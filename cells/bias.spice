@@ -52,7 +52,8 @@ XMS3 drain3 trim3 switch3 vss sg13_hv_nmos w=4u l=0.45u
 XMC3 vbt iref switch3 vss sg13_hv_nmos w=8u l=2u ng=8
 
 * TAIL REFERENCE
-XMPT vbt vbt vdd vdd sg13_hv_pmos w=4u l=2u ; same device as the four tails
+XMPTa vbt vbt vdd vdd sg13_hv_pmos w=6u l=6u ; same two halves as each of the four tails
+XMPTb vbt vbt vdd vdd sg13_hv_pmos w=6u l=6u
 
 * WIRE LOADS
 XP1 iref vss cparasitic c=5f

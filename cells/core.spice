@@ -29,8 +29,4 @@ XC2i n2 vss cap_cmim w=24.2u l=24.2u
 XC2j n2 vss cap_cmim w=24.2u l=24.2u
 XC2k n2 vss cap_cmim w=24.2u l=24.2u
 
-* WIRE LOAD
-XCP1 n1 vss cparasitic c=20f
-XCP2 n2 vss cparasitic c=20f
-
 .ends core

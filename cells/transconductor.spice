@@ -1,11 +1,15 @@
 .subckt transconductor vdd vss inp inn out vbt
 
 * TAIL
-XMT tail vbt vdd vdd sg13_hv_pmos w=4u l=2u ; copy of the bias diode, so the tail follows the trim code
+* Two halves of 6u x 6u, drawn apart in the common-centroid tail array of the core.
+* W/L stays at 2 for the headroom. The area is nine times the first cut's, because the
+* tails' mismatch set the spread of the DC gain gm1/gm2.
+XMTa tail vbt vdd vdd sg13_hv_pmos w=6u l=6u ; copy of the bias diode, so the tail follows the trim code
+XMTb tail vbt vdd vdd sg13_hv_pmos w=6u l=6u
 
 * INPUT PAIR
-XM1 mirror inp tail tail sg13_hv_pmos w=30u ng=3 l=10u ; 300 um2 for offset sigma, about 8 uS at 0.63 uA, well on source
-XM2 out inn tail tail sg13_hv_pmos w=30u ng=3 l=10u ; matches XM1
+XM1 mirror inp tail tail sg13_hv_pmos w=30u ng=4 l=10u ; 300 um2 for offset sigma, about 8 uS at 0.63 uA, well on source
+XM2 out inn tail tail sg13_hv_pmos w=30u ng=4 l=10u ; matches XM1, four fingers a side for AABBBBAA
 
 * MIRROR LOAD
 * Four 0.5u x 10u segments put the diode node at 1.65 V at typical and nominal code.
@@ -18,9 +22,5 @@ XM4a out mirror sink1 vss sg13_hv_nmos w=0.5u l=10u ; matches the diode stack
 XM4b sink1 mirror sink2 vss sg13_hv_nmos w=0.5u l=10u
 XM4c sink2 mirror sink3 vss sg13_hv_nmos w=0.5u l=10u
 XM4d sink3 mirror vss vss sg13_hv_nmos w=0.5u l=10u
-
-* WIRE LOAD
-XCP1 tail vss cparasitic c=5f
-XCP2 mirror vss cparasitic c=5f
 
 .ends transconductor

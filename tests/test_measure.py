@@ -175,6 +175,46 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(FREQUENCY, 5.0 * np.ones(len(FREQUENCY)))
 
 
+def three_pole_loop(frequency, gain, pole):
+    s = 1j * frequency / pole
+    return gain / (1 + s) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # phase is -180 degrees at sqrt(3) times the pole, where the gain has fallen by 8
+    loop_gain = three_pole_loop(FREQUENCY, 2.0, 1e6)
+    _, unity = measure.phase_margin(FREQUENCY, loop_gain)
+    assert measure.gain_margin(FREQUENCY, loop_gain, unity) == pytest.approx(20 * math.log10(4.0), abs=0.05)
+
+
+def test_gain_margin_falls_with_loop_gain():
+    low = three_pole_loop(FREQUENCY, 2.0, 1e6)
+    high = three_pole_loop(FREQUENCY, 4.0, 1e6)
+    margins = [measure.gain_margin(FREQUENCY, gain, measure.phase_margin(FREQUENCY, gain)[1]) for gain in (low, high)]
+    assert margins[0] - margins[1] == pytest.approx(6.02, abs=0.05)
+
+
+def crossing_loop(first_db, second_db):
+    """A loop whose phase falls through -180 degrees near 1 and 3 MHz, at the gains given."""
+    frequency = np.logspace(5, 7, 401)
+    phase = np.interp(np.log10(frequency), np.log10([1e5, 1e6, 2e6, 3e6, 1e7]), [-100, -180, -170, -180, -200])
+    gain_db = np.interp(np.log10(frequency), np.log10([1e5, 0.5e6, 1e6, 3e6, 1e7]), [20, 0, first_db, second_db, second_db - 10])
+    return frequency, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_db, second_db", [(-8.0, -14.0), (-14.0, -8.0)])
+def test_gain_margin_takes_the_worst_crossing(first_db, second_db):
+    frequency, loop_gain = crossing_loop(first_db, second_db)
+    assert measure.gain_margin(frequency, loop_gain, 0.5e6) == pytest.approx(8.0, abs=0.1)
+
+
+def test_gain_margin_needs_a_phase_crossing():
+    loop_gain = two_pole_loop(FREQUENCY, 1000.0, 3e3, 6e6)
+    _, unity = measure.phase_margin(FREQUENCY, loop_gain)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(FREQUENCY, loop_gain, unity)
+
+
 # TRANSIENT
 
 TIME = np.linspace(0, 200e-6, 40001)
@@ -295,6 +335,20 @@ def test_dc_gain_and_offset(tmp_path):
     figures = measure.dc(str(tmp_path))
     assert figures["offset_mv"] == pytest.approx(1.2, abs=1e-6)
     assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("n2, vin", [(1.6512, 1.65), (1.65, 1.6512)])
+def test_core_offset_is_n2_less_vin(tmp_path, n2, vin):
+    write_table(tmp_path / "core_op.txt", ["v(n2)", "v(n2)", "v(vin)"], [[n2, n2, vin]])
+    assert measure.core(str(tmp_path))["offset_mv"] == pytest.approx((n2 - vin) * 1e3, abs=1e-6)
+
+
+def test_core_without_its_output_fails(tmp_path):
+    write_table(tmp_path / "core_op.txt", ["v(vout)", "v(vout)", "v(vin)"], [[1.65, 1.65, 1.65]])
+    with pytest.raises(measure.MeasureError):
+        measure.core(str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.core(str(tmp_path / "missing"))
 
 
 def test_dc_offset_sign_follows_the_output(tmp_path):

@@ -1,0 +1,27 @@
+Offset of the Rasbiq core alone, its tails biased at the top trim code
+.include ../cells/bias.spice
+.include ../cells/core.spice
+.include ../cells/transconductor.spice
+.include harness.spice
+
+* SIGNAL
+Vsig vsig 0 dc 1.65
+Rvin vsig vin 10k
+
+* CORE ON THE BIAS BLOCK
+Xbias vdd 0 iref trim0 trim1 trim2 trim3 vbt vbb bias
+Xcore vdd 0 vin vref vbt n2 core
+
+.control
+* A failed operating point must stop the run, not fall back to a transient one.
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+* The top code gives the largest tail current and so the largest mirror residual.
+alterparam code = 15
+reset
+op
+wrdata core_op.txt v(n2) v(vin)
+.endc
+.end
