@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/buffer.spice
 
-.PHONY: setup typical test devices layout signoff plots clean
+.PHONY: setup typical test devices rules layout signoff crossings plots clean
 
 # SET-UP
 setup: build/.setup
@@ -19,11 +19,14 @@ typical: setup
 	signoff sim signoff/rasbiq.toml function --corner tt
 
 # TESTS
-test: setup devices
+test: setup devices rules
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 devices:
 	$(PYTHON) scripts/check_devices.py $(DEVICE_CELLS)
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # LAYOUT
 # The GDS is built, never committed.
@@ -36,6 +39,20 @@ build/layout/core.gds: layout/core.py
 # SIGN-OFF
 signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# CROSSINGS
+# Run once outside CI, and recorded in doc/crossings.md. The range ends that the three
+# locked corners do not reach: ss at 3.6 V, ff at 3.0 V, and passives against transistors.
+CROSSING_POINTS := "--corner slow" "--corner slow --at vdd=3.6" "--corner fast --at vdd=3.0" \
+  "--corner slow_fast_passives" "--corner fast_slow_passives"
+
+crossings: setup layout
+	@for bench in cell trim dc loop; do \
+	  for point in $(CROSSING_POINTS); do \
+	    echo "signoff sim crossings/crossings.toml $$bench $$point"; \
+	    signoff sim crossings/crossings.toml $$bench $$point || exit 1; \
+	  done; \
+	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # PLOTS
 # Drawn from the trim run of the last `make signoff`.
