@@ -1,0 +1,243 @@
+import klayout.db as db
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("core")
+
+L = {name: ly.layer(num, dt) for name, (num, dt) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal2.text": (10, 25), "Metal3.text": (30, 25)}.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(name, x, y, **params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def via(x, y, lo, hi):
+    """Stack of single cuts from metal lo to metal hi, with pads on every metal."""
+    i, j = METALS.index(lo), METALS.index(hi)
+    for k in range(i, j + 1):
+        h = {"Metal5": 0.31 if j == 5 else 0.25, "TopMetal1": 0.82}.get(METALS[k], 0.25)
+        rect(METALS[k], x - h, y - h, x + h, y + h)
+    for k in range(i, j):
+        h = 0.21 if CUTS[k] == "TopVia1" else 0.095
+        rect(CUTS[k], x - h, y - h, x + h, y + h)
+
+
+def hwire(layer, x1, x2, y, w=0.3):
+    rect(layer, x1, y - w / 2, x2, y + w / 2)
+
+
+def vwire(layer, x, y1, y2, w=0.4):
+    rect(layer, x - w / 2, y1, x + w / 2, y2)
+
+
+def gate_contact(x1, x2, y, y_edge):
+    """Poly from the gate edge y_edge out to a contact row centred at y."""
+    rect("GatPoly", x1, y_edge, x2, y + (0.3 if y > y_edge else -0.3))
+    place("via_stack", (x1 + x2) / 2, y, b_layer="GatPoly", t_layer="Metal1", vn_columns=8, vn_rows=1)
+
+
+def label(layer, x, y, text):
+    top.shapes(L[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array on top.
+PITCH_C = 29.2                      # 24.2 um units, 5 um apart (room for a TopMetal1 wire between plates)
+BANDS = [("G3", "vref", "n1", "n2"), ("GQ", "vref", "n1", "n1"),
+         ("G2", "n2", "vref", "n1"), ("G1", "vref", "vin", "n1")]   # bottom to top: cell, inp, inn, out
+X_COL = {"tail_G1": 116.0, "tail_G2": 117.5, "tail_GQ": 119.0, "tail_G3": 120.5,
+         "n1": 123.0, "n2": 125.0, "vss": -2.0, "vref": -4.0}
+X_PORT = -6.5
+Y_TAIL = 101.0
+MX = 7.0                            # x of the mirror row
+
+# CAPACITOR ARRAY: C1 in the centre, C2 around it, the dummy in the top right corner
+kind = {}
+for r in range(4):
+    for c in range(4):
+        kind[r, c] = "n1" if r in (1, 2) and c in (1, 2) else "n2"
+        if (r, c) != (0, 3):
+            place("cmim", c * PITCH_C, -r * PITCH_C - 24.2, w="24.2u", l="24.2u")
+kind[0, 3] = "vss"
+place("cmim", 3 * PITCH_C, -24.2, w="24.2u", l="24.2u")
+rect("Metal5", -3.0, -3 * PITCH_C - 24.8, 3 * PITCH_C + 24.8, 0.6)       # bottom plates, one vss sheet
+rect("Metal5", 3 * PITCH_C + 24.8, -24.8, 115.5, 0.6)
+rect("TopMetal1", 3 * PITCH_C + 23.0, -14.0, 115.0, -10.2)                 # dummy top plate to vss
+via(114.0, -12.1, "Metal5", "TopMetal1")
+for r, c, dr, dc in [(1, 1, 0, 1), (2, 1, 0, 1), (1, 1, 1, 0), (1, 2, 1, 0),                # C1 plates
+                     (0, 0, 0, 1), (0, 1, 0, 1), (0, 0, 1, 0), (1, 0, 1, 0), (2, 0, 1, 0),  # C2 ring
+                     (3, 0, 0, 1), (3, 1, 0, 1), (3, 2, 0, 1), (2, 3, 1, 0), (1, 3, 1, 0)]:
+    xm, ym = c * PITCH_C + 12.1, -r * PITCH_C - 12.1
+    if dc:
+        rect("TopMetal1", c * PITCH_C + 23.9, ym - 2, (c + 1) * PITCH_C + 0.3, ym + 2)
+    else:
+        rect("TopMetal1", xm - 2, -(r + 1) * PITCH_C - 0.3, xm + 2, -(r + 1) * PITCH_C + 5.3)
+# n1 leaves C1 between the columns 2 and 3 and turns right above the array
+y1 = -PITCH_C - 12.1
+rect("TopMetal1", 2 * PITCH_C + 23.5, y1 - 0.82, 85.92, y1 + 0.82)
+rect("TopMetal1", 84.28, y1 - 0.82, 85.92, 3.32)
+rect("TopMetal1", 84.28, 1.68, X_COL["n1"], 3.32)
+via(X_COL["n1"], 2.5, "Metal3", "TopMetal1")
+# n2 leaves the unit (1, 3) to the right
+rect("TopMetal1", 3 * PITCH_C + 23.5, y1 - 0.82, X_COL["n2"], y1 + 0.82)
+via(X_COL["n2"], y1, "Metal3", "TopMetal1")
+# vss: bottom plate sheet up to the vss column
+via(X_COL["vss"], -3.0, "Metal3", "Metal5")
+
+# TRANSCONDUCTOR BANDS
+PX_D0, PX_A1, PX_B1, PX_B2, PX_A2, PX_D1 = 0.0, 11.68, 33.74, 55.80, 77.86, 99.92
+PAIR_END = PX_D1 + 10.68
+col_top = {}
+
+
+def to_column(net, x_from, y):
+    """M2 from x_from to the net's column (or to the port at the left edge for vin)."""
+    x_to = X_PORT if net == "vin" else X_COL[net]
+    hwire("Metal2", min(x_from, x_to), max(x_from, x_to), y)
+    if net == "vin":
+        label("Metal2", X_PORT + 0.3, y, "vin")
+    else:
+        via(x_to, y, "Metal2", "Metal3")
+        lo, hi = col_top.get(net, (y, y))
+        col_top[net] = (min(lo, y), max(hi, y))
+
+
+for b, (cell, inp, inn, out) in enumerate(BANDS):
+    ym = 8.0 + 23.0 * b             # mirror row (Activ bottom)
+    yp = ym + 8.0                   # pair row (Activ bottom)
+
+    # INPUT PAIR: dummy A B B A dummy, each A or B a 2-finger pmosHV of 7.5 um fingers
+    for x in (PX_D0, PX_D1):
+        place("pmosHV", x, yp, w="7.5u", l="10u", ng="1")
+    for x in (PX_A1, PX_B1, PX_B2, PX_A2):
+        place("pmosHV", x, yp, w="15u", l="10u", ng="2")
+    place("ntap1", -0.3, yp + 9.0, w="112.9u", l="1u")                       # well tie along the row
+    rect("NWell", PX_D0 - 1.0, yp - 1.2, PAIR_END + 3.0, yp + 10.7)
+    via(PAIR_END + 1.5, yp + 9.5, "Metal1", "Metal3")
+    vwire("Metal3", PAIR_END + 1.5, yp + 0.9, yp + 9.5)
+    via(PAIR_END + 1.5, yp + 0.9, "Metal2", "Metal3")
+    # tail: every outer strip of A and B, both strips of each dummy, and the well tie above the row
+    tails = [PX_D0 + 0.15, PX_D0 + 10.53, PX_D1 + 0.15, PX_D1 + 10.53] + \
+            [x + d for x in (PX_A1, PX_B1, PX_B2, PX_A2) for d in (0.15, 20.91)]
+    for x in tails:
+        via(x, yp + 0.9, "Metal1", "Metal2")
+    hwire("Metal2", PX_D0, X_COL["tail_" + cell], yp + 0.9, 0.6)
+    via(X_COL["tail_" + cell], yp + 0.9, "Metal2", "Metal3")
+    col_top["tail_" + cell] = (yp + 0.9, yp + 0.9)
+    # drains: A to the mirror bus, B to the out bus
+    for x in (PX_A1, PX_A2):
+        via(x + 10.53, yp + 3.75, "Metal1", "Metal2")
+    hwire("Metal2", MX - 1.0, PX_A2 + 10.53, yp + 3.75, 0.6)
+    for x in (PX_B1, PX_B2):
+        via(x + 10.53, yp + 6.3, "Metal1", "Metal2")
+    hwire("Metal2", MX + 12.33, PX_B2 + 10.53, yp + 6.3, 0.6)
+    to_column(out, PX_B2 + 10.53, yp + 6.3)
+    # gates: A above the row (inp), B below it (inn), dummies above to their own outer strip
+    for x in (PX_A1, PX_A2):
+        for g in (0.34, 10.72):
+            gate_contact(x + g, x + g + 10.0, yp + 8.0, yp + 7.5)
+    hwire("Metal1", PX_A1 + 0.34, PX_A2 + 20.72, yp + 8.0)
+    for x in (PX_B1, PX_B2):
+        for g in (0.34, 10.72):
+            gate_contact(x + g, x + g + 10.0, yp - 0.5, yp)
+    hwire("Metal1", PX_B1 + 0.34, PX_B2 + 20.72, yp - 0.5)
+    for x, s, x1, x2 in ((PX_D0, 0.15, 0.07, 10.34), (PX_D1, 10.53, 0.34, 10.61)):
+        gate_contact(x + 0.34, x + 10.34, yp + 8.0, yp + 7.5)
+        rect("Metal1", x + x1, yp + 7.85, x + x2, yp + 8.15)
+        rect("Metal1", x + s - 0.08, yp + 7.4, x + s + 0.08, yp + 8.15)
+    for net, xl, xr, y in ((inp, PX_A1 + 0.6, PX_A2 + 20.46, yp + 8.0), (inn, PX_B1 + 0.6, PX_B2 + 20.46, yp - 0.5)):
+        x = xl if net in ("vref", "vin") else xr
+        via(x, y, "Metal1", "Metal2")
+        to_column(net, x, y)
+
+    # MIRROR: eight single-gate nmosHV, A B B A A B B A, series links in metal. Slots left to right
+    # (left strip, right strip): 3a (mirror, d1), 4a (out, s1), 4b (s1, s2), 3b (d1, d2),
+    # 3c (d2, d3), 4c (s2, s3), 4d (s3, vss), 3d (d3, vss)
+    xs = [MX + k * 12.18 for k in range(8)]
+    for x in xs:
+        place("nmosHV", x, ym, w="0.5u", l="10u", ng="1")
+        gate_contact(x + 0.34, x + 10.34, ym - 0.5, ym)
+    hwire("Metal1", MX - 1.3, xs[7] + 10.34, ym - 0.5)                     # gates, on mirror
+    rect("Metal1", xs[0] + 0.07, ym - 0.65, xs[0] + 0.23, ym + 0.5)        # diode connection
+    for k in (1, 3, 5):                                                     # neighbours in series
+        rect("Metal1", xs[k] + 10.45, ym, xs[k + 1] + 0.23, ym + 0.5)
+    for net, k1, k2, yt in (("d1", 0, 3, 1.3), ("d3", 4, 7, 1.3), ("s2", 2, 5, 2.3)):
+        xa, xb = xs[k1] + 10.53, xs[k2] + 0.15
+        for x in (xa, xb):
+            rect("Metal1", x - 0.08, ym + 0.4, x + 0.08, ym + yt)
+            via(x, ym + yt, "Metal1", "Metal2")
+        hwire("Metal2", xa, xb, ym + yt)
+    for x in (xs[6] + 10.53, xs[7] + 10.53):                                # sources to the top tie
+        rect("Metal1", x - 0.08, ym + 0.4, x + 0.08, ym + 4.0)
+    # links up to the pair: out from slot 1, mirror from the gate line
+    xo = xs[1] + 0.15
+    rect("Metal1", xo - 0.08, ym + 0.4, xo + 0.08, ym + 3.0)
+    via(xo, ym + 3.0, "Metal1", "Metal3")
+    vwire("Metal3", xo, ym + 3.0, yp + 6.3)
+    via(xo, yp + 6.3, "Metal2", "Metal3")
+    xl = MX - 1.0
+    via(xl, ym - 0.5, "Metal1", "Metal3")
+    vwire("Metal3", xl, ym - 0.5, yp + 3.75)
+    via(xl, yp + 3.75, "Metal2", "Metal3")
+    # substrate ties on both sides, to vss
+    for yt in (ym - 2.2, ym + 3.6):
+        place("ptap1", -2.6, yt, w="106.1u", l="1u")
+        via(X_COL["vss"], yt + 0.5, "Metal1", "Metal3")
+    lo, hi = col_top.get("vss", (ym, ym))
+    col_top["vss"] = (min(lo, ym + 4.1), max(hi, ym + 4.1))
+
+# TAIL ARRAY: G1 G2 GQ G3 G3 GQ G2 G1 in one n-well at vdd
+XT = 25.0
+order = ["G1", "G2", "GQ", "G3", "G3", "GQ", "G2", "G1"]
+xt = [XT + k * 7.68 for k in range(8)]
+track = {"G1": 2.0, "G2": 3.0, "GQ": 4.0, "G3": 5.0}
+for x, cell in zip(xt, order):
+    place("pmosHV", x, Y_TAIL, w="6u", l="6u", ng="1")
+    gate_contact(x + 0.34, x + 6.34, Y_TAIL + 6.5, Y_TAIL + 6.0)
+    via(x + 0.15, Y_TAIL + 0.8, "Metal1", "Metal2")
+    via(x + 6.53, Y_TAIL + track[cell], "Metal1", "Metal2")
+    rect("Metal1", x + 0.07, Y_TAIL - 1.2, x + 0.23, Y_TAIL + 0.5)         # source down to the well tie
+xn = xt[7] + 6.68
+place("ntap1", XT - 0.3, Y_TAIL - 2.0, w=f"{xn + 0.3 - XT + 0.3:.2f}u", l="1u")
+rect("NWell", XT - 1.0, Y_TAIL - 2.7, xn + 1.0, Y_TAIL + 7.2)
+hwire("Metal2", X_PORT, xn, Y_TAIL + 0.8, 0.6)
+label("Metal2", X_PORT + 0.3, Y_TAIL + 0.8, "vdd")
+hwire("Metal1", XT + 0.34, xt[7] + 6.34, Y_TAIL + 6.5)
+via(XT + 0.6, Y_TAIL + 6.5, "Metal1", "Metal2")
+hwire("Metal2", X_PORT, XT + 0.6, Y_TAIL + 6.5)
+label("Metal2", X_PORT + 0.3, Y_TAIL + 6.5, "vbt")
+for cell, yt in track.items():
+    x0 = xt[order.index(cell)] + 6.53
+    hwire("Metal2", x0, X_COL["tail_" + cell], Y_TAIL + yt)
+    via(X_COL["tail_" + cell], Y_TAIL + yt, "Metal2", "Metal3")
+    lo, hi = col_top["tail_" + cell]
+    col_top["tail_" + cell] = (lo, Y_TAIL + yt)
+
+# COLUMNS (Metal3)
+col_top["n1"] = (2.5, col_top["n1"][1])
+col_top["n2"] = (y1, col_top["n2"][1])
+col_top["vss"] = (-3.0, col_top["vss"][1])
+for net, (lo, hi) in col_top.items():
+    vwire("Metal3", X_COL[net], lo - 0.25, hi + 0.25, 0.5)
+label("Metal3", X_COL["vss"], 4.0, "vss")
+label("Metal3", X_COL["vref"], col_top["vref"][0], "vref")
+label("Metal3", X_COL["n2"], col_top["n2"][1], "n2")
+
+# thick gate oxide over the whole transistor area
+rect("ThickGateOx", -3.5, 8.0 - 3.2, 115.0, Y_TAIL + 8.0)
+
+top.flatten(True)
+for c in [c for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
+    ly.delete_cell(c.cell_index())
+ly.write(output)
