@@ -1,10 +1,10 @@
 import klayout.db as db
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("core")
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
 
-L = {name: ly.layer(num, dt) for name, (num, dt) in {
+layers = {name: layout.layer(num, dt) for name, (num, dt) in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
@@ -15,11 +15,11 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
 def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def place(name, x, y, **params):
-    cell = ly.create_cell(name, "SG13_dev", params)
+    cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
@@ -49,7 +49,7 @@ def gate_contact(x1, x2, y, y_edge):
 
 
 def label(layer, x, y, text):
-    top.shapes(L[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    top.shapes(layers[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 # PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array on top.
@@ -63,14 +63,9 @@ Y_TAIL = 101.0
 MX = 7.0                            # x of the mirror row
 
 # CAPACITOR ARRAY: C1 in the centre, C2 around it, the dummy in the top right corner
-kind = {}
 for r in range(4):
     for c in range(4):
-        kind[r, c] = "n1" if r in (1, 2) and c in (1, 2) else "n2"
-        if (r, c) != (0, 3):
-            place("cmim", c * PITCH_C, -r * PITCH_C - 24.2, w="24.2u", l="24.2u")
-kind[0, 3] = "vss"
-place("cmim", 3 * PITCH_C, -24.2, w="24.2u", l="24.2u")
+        place("cmim", c * PITCH_C, -r * PITCH_C - 24.2, w="24.2u", l="24.2u")
 rect("Metal5", -3.0, -3 * PITCH_C - 24.8, 3 * PITCH_C + 24.8, 0.6)       # bottom plates, one vss sheet
 rect("Metal5", 3 * PITCH_C + 24.8, -24.8, 115.5, 0.6)
 rect("TopMetal1", 3 * PITCH_C + 23.0, -14.0, 115.0, -10.2)                 # dummy top plate to vss
@@ -238,6 +233,6 @@ label("Metal3", X_COL["n2"], col_top["n2"][1], "n2")
 rect("ThickGateOx", -3.5, 8.0 - 3.2, 115.0, Y_TAIL + 8.0)
 
 top.flatten(True)
-for c in [c for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
-    ly.delete_cell(c.cell_index())
-ly.write(output)
+for c in [c for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+    layout.delete_cell(c.cell_index())
+layout.write(output)
