@@ -55,8 +55,9 @@ crossings: setup layout
 	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # PLOTS
-# Drawn from the trim run of the last `make signoff`.
-plots: setup
+# The response is drawn from the trim run of the last `make signoff`, the core from its GDS.
+plots: setup layout
+	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, schematic, all 16 codes (scripts/plot_response.py)"

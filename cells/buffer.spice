@@ -30,11 +30,12 @@ XML9 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
 XML10 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
 
 * COMPENSATION
-* About 34 kOhm, twice 1/gm of XM6. A larger value buys phase into 2 pF but
-* lifts the high-frequency gain floor and costs gain margin with the switch open.
-XRZ1 first zero_mid vss rppd w=1u l=65u b=0  ; half of the nulling resistor
-XRZ2 zero_mid zero vss rppd w=1u l=65u b=0
-XCC zero out cap_cmim w=26u l=26u  ; 1.0 pF, GBW near 3 MHz
+* About 25 kOhm, 1.5 times 1/gm of XM6. Above 1/gm6 the zero buys phase into 2 pF,
+* but the loop gain flattens near gm1 (Rz - 1/gm6) above the unity-gain point and
+* the gain margin shrinks; twice 1/gm6 left only 11 dB at slow with the switch open.
+XRZ1 first zero_mid vss rppd w=1u l=48u b=0  ; half of the nulling resistor
+XRZ2 zero_mid zero vss rppd w=1u l=48u b=0
+XCC zero out cap_cmim w=30u l=30u  ; 1.33 pF, GBW near 2.6 MHz, phase lost with the smaller Rz
 
 * WIRE LOADS
 XP1 tail vss cparasitic c=3f
