@@ -60,7 +60,7 @@ plots: setup layout
 	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
-	  "Trim bench, tt 3.3 V 27 C, schematic, all 16 codes (scripts/plot_response.py)"
+	  "Trim bench, tt 3.3 V 27 C, extracted core, all 16 codes (scripts/plot_response.py)"
 
 clean:
 	rm -rf build
