@@ -41,7 +41,7 @@ signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # CROSSINGS
-# Run once outside CI, and recorded in doc/crossings.md. The range ends that the three
+# Run once outside CI, and recorded in the note Crossings of the ranges. The range ends that the three
 # locked corners do not reach: ss at 3.6 V, ff at 3.0 V, and passives against transistors.
 CROSSING_POINTS := "--corner slow" "--corner slow --at vdd=3.6" "--corner fast --at vdd=3.0" \
   "--corner slow_fast_passives" "--corner fast_slow_passives"

@@ -58,7 +58,7 @@ The project adds its own rows to the locked ones. They hold the design review's 
 
 The trim picks codes 3, 6 and 9 at tt (-40, 27 and 85 C), 5, 9 and 13 at slow and 1, 4 and 6 at fast, so the trim unit needed no re-centring after the extraction. Two planted faults are caught in the rasbiq run on the extracted core: a trim bench that loses its convergence aids and falls back to a transient operating point (caught by operating_point), and three C2 units wired to n1 in both the schematic and layout/core.py (caught by butterworth_shape, +1.83 to +2.13 dB). The core run catches a mirror gate line drawn one segment short by LVS.
 
-The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run once with `make crossings`; every row was met, and doc/crossings.md records them. What is not built yet stands in signoff/pending: the model and its fault, and the datasheet.
+The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run once with `make crossings`; every row was met, and the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending: the model and its fault, and the datasheet.
 
 ## The drawn core
 
