@@ -60,6 +60,11 @@ def run_script(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
 
 
+def expected_marker(flagged, width, space, run):
+    """The one marker that beside() should raise: in the gap, halfway along the run."""
+    return [pytest.approx((width + space / 2, 5 + run / 2), abs=0.005)] if flagged else []
+
+
 # METAL1 BESIDE A WIDE LINE
 
 @pytest.mark.parametrize("width, space, run, flagged", [
@@ -70,10 +75,7 @@ def run_script(*args):
 ])
 def test_metal1_wide_line(tmp_path, width, space, run, flagged):
     found = violations(tmp_path, beside(METAL[1], width, space, run), "M1.e")
-    if flagged:
-        assert found == [pytest.approx((width + space / 2, 5 + run / 2), abs=0.005)]
-    else:
-        assert found == []
+    assert found == expected_marker(flagged, width, space, run)
 
 
 def test_metal1_run_offset_along_the_line(tmp_path):
@@ -139,10 +141,7 @@ def test_upper_metal_wide_line(tmp_path, number, width, space, flagged):
 ])
 def test_ten_micron_step(tmp_path, number, width, space, run, flagged):
     found = violations(tmp_path, beside(METAL[number], width, space, run, length=30), f"M{number}.f")
-    if flagged:
-        assert found == [pytest.approx((width + space / 2, 5 + run / 2), abs=0.005)]
-    else:
-        assert found == []
+    assert found == expected_marker(flagged, width, space, run)
 
 
 def test_ten_micron_step_below_the_narrow_space(tmp_path):
@@ -161,10 +160,7 @@ def test_ten_micron_step_below_the_narrow_space(tmp_path):
 ])
 def test_topmetal2_wide_line(tmp_path, width, space, run, flagged):
     found = violations(tmp_path, beside(METAL["top"], width, space, run, neighbour=2.0, length=80), "TM2.bR")
-    if flagged:
-        assert found == [pytest.approx((width + space / 2, 5 + run / 2), abs=0.005)]
-    else:
-        assert found == []
+    assert found == expected_marker(flagged, width, space, run)
 
 
 def test_topmetal2_inductor_is_exempt(tmp_path):
