@@ -62,5 +62,70 @@ plots: setup layout
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, extracted core, all 16 codes (scripts/plot_response.py)"
 
+# DATASHEET
+# Run once outside CI. The tables in build/datasheet/ and the plots in doc/ are quoted in the datasheet.
+.PHONY: datasheet-runs
+DATASHEET_RUNS := build/datasheet/runs
+NINE_POINTS := --corner tt,slow,fast --at temp=-40,27,85
+DATASHEET_SIMS := \
+  "common_mode $(NINE_POINTS) --out $(DATASHEET_RUNS)/common_mode" \
+  "trim $(NINE_POINTS) --out $(DATASHEET_RUNS)/trim_corners" \
+  "drift --corner tt --at temp=-40,0,27,55,85 --out $(DATASHEET_RUNS)/drift_temperature" \
+  "drift --corner tt --at temp=27 --at vdd=3.0,3.3,3.6 --out $(DATASHEET_RUNS)/drift_supply" \
+  "cell $(NINE_POINTS) --out $(DATASHEET_RUNS)/cell" \
+  "offset_budget $(NINE_POINTS) --out $(DATASHEET_RUNS)/offset_budget" \
+  "offset_groups --corner tt --samples 30 --out $(DATASHEET_RUNS)/offset_groups" \
+  "offset_groups --corner tt --samples 30 --schematic --out $(DATASHEET_RUNS)/offset_groups_schematic"
+
+datasheet-runs: setup layout
+	@mkdir -p build/datasheet
+	@( date -u +"started %Y-%m-%d %H:%M:%S UTC"; \
+	  for run in $(DATASHEET_SIMS); do \
+	    echo "signoff sim datasheet/datasheet.toml $$run -j 3"; \
+	    signoff sim datasheet/datasheet.toml $$run -j 3 || exit 1; \
+	  done; \
+	  date -u +"finished %Y-%m-%d %H:%M:%S UTC" ) > build/datasheet/runs.log 2>&1; status=$$?; \
+	  cat build/datasheet/runs.log; exit $$status
+	$(PYTHON) scripts/datasheet.py tables $(DATASHEET_RUNS) build/datasheet
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUNS) doc
+
+# MODEL
+# The response runner is compiled into a fresh temporary folder on every call, because the model
+# bench may run it at several corners at once. PARAMETERS names the parameter file.
+MODEL_SOURCES := model/rasbiq.sv
+
+.PHONY: model-response model-parameters
+
+# The typical parameter set for the records, from the model bench at tt.
+model-parameters: setup layout
+	signoff sim signoff/rasbiq.toml model --corner tt --out build/model/run
+	@mkdir -p build/model
+	cp build/model/run/spec/model/tt/parameters.txt build/model/parameters_tt.txt
+
+model-response:
+	@test -n "$(PARAMETERS)" || { echo "give the parameter file as PARAMETERS=path"; exit 2; }
+	@folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
+	  iverilog -g2012 -o "$$folder/response" $(MODEL_SOURCES) model/response.sv && \
+	  vvp -n "$$folder/response" +parameters="$(PARAMETERS)"
+
+# RECORDS
+# Too long for CI, so run by hand and kept in the note Records of the filter. PARAMETERS names the
+# model's parameter set. The transistor records run at tt, code 6, on the extracted core.
+.PHONY: records records-transistors records-plots
+
+records: PARAMETERS ?= build/model/parameters_tt.txt
+records: setup layout
+	@mkdir -p build/records
+	iverilog -g2012 -o build/records/records.vvp model/records.sv model/rasbiq.sv
+	$(PYTHON) scripts/records.py model --simulation build/records/records.vvp --parameters $(PARAMETERS)
+
+records-transistors: setup layout
+	$(PYTHON) scripts/records.py transistors
+
+records-plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_records.py build/records doc
+
 clean:
 	rm -rf build

@@ -49,8 +49,8 @@ Unless a row says otherwise, the results column gives what ``signoff run signoff
      - The model took f0 from the drawn capacitors and had no term for the mirror's excess phase.
      - medium
      - Node capacitance from an AC run of the loaded node, one pole-zero pair a cell from a one-cell run.
-     - Model bench at all three corners; a planted fault that scales C1 by 1.1.
-     - Not built yet. The model, its bench and the fault stand in signoff/pending.
+     - Model bench at all three corners, and its row model_agreement.
+     - The bench reads C1 and C2 at their operating points with n1 and n2 held (4.19 to 4.87 pF and 9.32 to 11.24 pF against the drawn 3.51 and 9.66 pF), and the mirror pole from one cell loaded with G3's drawn wiring. The model's corner is +0.22 to +0.33% from the transistors' in the full run. Taken from the schematic cell alone, the pole put it about 2% low (doc/failures, Model corner low on the schematic cell). Met.
    * - R7
      - The mirror and long pairs exceed the 10 um that the hv models were fitted for.
      - medium
@@ -80,19 +80,19 @@ Unless a row says otherwise, the results column gives what ``signoff run signoff
      - high
      - benches/cell.sp includes cells/transconductor.spice itself. The cell under test is the schematic cell, loaded by the bias block and the extracted core on vbt, so the cell figures are schematic figures.
      - Cell bench at the three corners after the core was drawn.
-     - Before the include, ngspice stopped on an unknown subcircuit at every point. After it, cell_gain is 1556 to 2516 over the nine points. Met. The model bench has the same need; it is not built yet and stands in signoff/pending (model).
+     - Before the include, ngspice stopped on an unknown subcircuit at every point. After it, cell_gain is 1556 to 2516 over the nine points. The model bench includes it as well and loads the cell with G3's wiring from the extracted netlist; it runs at the three corners in the full run. Met.
    * - R11
      - A C1 scaled by 1.1 moves the trimmed response too little for any row to catch it.
      - medium
      - The model fault must change Q or the DC gain by a wide margin after trim, and the model bench prints the model's own gain at 100 kHz.
-     - The model fault's row at every corner.
-     - Not built yet. The model, its bench and its fault stand in signoff/pending (model, model_fault).
+     - The planted fault swapped_capacitor_nodes (the four-unit and eleven-unit groups wired to each other's node, in the schematic and in layout/core.py) and the project row model_shape on the model's own gain at 100 kHz.
+     - Q rises near 2.75 times and the model's gain at 100 kHz goes from -0.22 to -0.06 dB to +4.82 to +5.72 dB at the three corners, all outside model_shape (at most +0.04 dB). Met.
    * - R12
      - Common-mode limits taken at the three locked corners alone miss the worst floor of the diode-side input.
      - medium
      - The datasheet's common-mode table covers all nine corner and temperature points at codes 0 and 15.
      - Cell bench operating points at the nine points and both end codes.
-     - Not built yet; the datasheet stands in signoff/pending (datasheet). The cell bench already prints VK - 1.65 V at the top code: +445 mV at slow 85 C, and +456 mV at ss, 3.6 V, 85 C in the crossing runs.
+     - The datasheet's common-mode table from ``make datasheet-runs``. The tightest floor is that of the diode-side input at slow, 85 C, code 15: VK is 2.095 V and the floor 1.49 V, 131 mV below a 60 mVpp signal at 1.65 V (the review estimated 1.47 V). At the code that the trim picks there (13) it is lower still. Met.
    * - R13
      - An even but not fourfold finger count leaves the pair's end dummies on the mirror node.
      - medium
@@ -116,4 +116,4 @@ Unless a row says otherwise, the results column gives what ``signoff run signoff
      - low
      - The datasheet states it, with the curve of f0 against temperature and supply at one code and what iref must do to hold f0.
      - Trim bench at a fixed code over temperature and supply, recorded.
-     - Not built yet; the datasheet stands in signoff/pending (datasheet). The full run's picked codes (3, 6 and 9 at tt over -40, 27 and 85 C) show the drift that the trim takes up.
+     - The datasheet's table of f0 at code 6 from ``make datasheet-runs``. At tt f0 is +19.3% at -40 C and -12.9% at 85 C against 27 C, and moves by less than 0.5% over 3.0 to 3.6 V. To hold it, iref must scale by 0.766 at -40 C and 1.218 at 85 C, within 2.1% of a current proportional to absolute temperature. Recorded.

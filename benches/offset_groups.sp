@@ -1,0 +1,22 @@
+Offset of Rasbiq with the mismatch of one device group
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+Vsig vsig 0 dc 1.65
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+.control
+* A failed operating point must stop the run, not fall back to a transient one.
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+op
+wrdata offset_groups_op v(vout) v(vin)
+.endc
+.end

@@ -1,0 +1,42 @@
+Step response of Rasbiq through the whole chain
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* RECORD
+* The step (in volts) rises in 1 ns at 50 us, once the start-up has settled.
+.param step=10m clocked=0
+.param edge=50u stop=80u
+.csparam step={step}
+.csparam clocked={clocked}
+.csparam edge={edge}
+.csparam stop={stop}
+.csparam supply={vdd}
+
+* SIGNAL
+Vsig vsig 0 dc 1.65 pwl(0 0 {ramp} 1.65 {edge} 1.65 {edge + 1n} {1.65 + step})
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+* Hold the sampling switch closed unless clocked is set. Each clock edge kicks vout by up
+* to 1.7 mV for less than 100 ns, far outside a 0.1% band around a 10 mV step.
+if clocked = 0
+  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
+  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+end
+
+echo "step = $&step" > records_step_settings.txt
+echo "edge = $&edge" >> records_step_settings.txt
+
+save v(vout) v(vin) v(vsig)
+tran 10n $&stop 0 20n
+wrdata records_step.txt v(vin) v(vout) v(vsig)
+.endc
+.end

@@ -1,0 +1,43 @@
+Whole-chain THD of Rasbiq at one amplitude and frequency
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* RECORD
+* The amplitude is peak to peak, in volts. The tone starts at 40 us, once the start-up has
+* settled, and is analysed from 60 us over an even number of periods (the floor is read
+* halfway between harmonics), at least 100 us of them.
+.param amplitude=60m frequency=20k
+.param onset=40u start=60u
+.param periods={2*max(1, ceil(50u*frequency - 1e-6))}
+* The run goes 1 us past the last period, so rounding never cuts the window short.
+.param stop={start + periods/frequency + 1u}
+.csparam frequency={frequency}
+.csparam amplitude={amplitude}
+.csparam start={start}
+.csparam periods={periods}
+.csparam stop={stop}
+
+* SIGNAL
+Vsig_dc vsig_dc 0 dc 1.65 pwl(0 0 {ramp} 1.65)
+Vsig vsig vsig_dc dc 0 sin(0 {amplitude/2} {frequency} {onset})
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+echo "frequency = $&frequency" > records_thd_settings.txt
+echo "amplitude = $&amplitude" >> records_thd_settings.txt
+echo "start = $&start" >> records_thd_settings.txt
+echo "periods = $&periods" >> records_thd_settings.txt
+
+save v(vout) v(vin) v(vsig)
+tran 10n $&stop 0 20n
+wrdata records_thd.txt v(vin) v(vout) v(vsig)
+.endc
+.end

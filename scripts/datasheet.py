@@ -1,0 +1,709 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from measure import MeasureError, column, read_table  # noqa: E402
+
+REFERENCE_V = 1.65
+SIGNAL_PEAK_V = 0.03  # 60 mVpp at the input
+CODES = range(16)
+FIXED_UNITS = 8  # the tail current goes as 8 + code
+ZERO_CELSIUS_K = 273.15
+CELLS = ("g1", "g2", "gq", "g3")
+GROUPS = ("pairs", "mirrors", "tails", "bias", "buffer")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+POINTS = [(corner, temperature) for corner in ("tt", "slow", "fast") for temperature in (-40.0, 27.0, 85.0)]
+OFFSET_GROUPS_DECK = os.path.join(ROOT, "benches", "offset_groups.sp")
+
+
+# RUN FOLDERS
+
+RUN_LINE = re.compile(r"^\* run at [^,]+, ([-+.\deE]+) V, ([-+.\deE]+) C\b")
+POINT_SUFFIX = re.compile(r"(_(temp|vdd)_[-+.\d]+)+$")
+
+
+def run_point(folder):
+    """Corner, supply and temperature of one run: the corner from its folder, the rest from its deck."""
+    path = os.path.join(folder, "run.sp")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing deck {path}")
+    with open(path) as handle:
+        first = handle.readline()
+    match = RUN_LINE.match(first)
+    if not match:
+        raise MeasureError(f"{path} does not say where it ran: {first.strip()!r}")
+    corner = POINT_SUFFIX.sub("", os.path.basename(os.path.normpath(folder)))
+    return corner, float(match.group(1)), float(match.group(2))
+
+
+def bench_runs(folder, bench):
+    """Every run of one bench in the output of a signoff sim, by (corner, supply, temperature)."""
+    base = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(base):
+        raise MeasureError(f"no runs of {bench} in {folder}")
+    runs = {}
+    for name in sorted(os.listdir(base)):
+        path = os.path.join(base, name)
+        if not os.path.isdir(path):
+            continue
+        point = run_point(path)
+        if point in runs:
+            raise MeasureError(f"two runs at {point} in {base}")
+        runs[point] = path
+    if not runs:
+        raise MeasureError(f"no runs of {bench} in {folder}")
+    return runs
+
+
+def pick(runs, corner, temperature=None, supply=None):
+    found = [path for (name, vdd, temp), path in runs.items()
+             if name == corner
+             and (temperature is None or math.isclose(temp, temperature))
+             and (supply is None or math.isclose(vdd, supply))]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} runs at {corner}, {temperature} C, {supply} V")
+    return found[0]
+
+
+def extracted_blocks(folder):
+    """Blocks that a run simulated from their layout, read from its netlist."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing netlist {path}")
+    with open(path) as handle:
+        return sorted(set(re.findall(r"^\* (\w+), extracted by", handle.read(), re.MULTILINE)))
+
+
+def single_row(path, names):
+    table = read_table(path)
+    values = {}
+    for name in names:
+        vector = column(table, name, path)
+        if len(vector) != 1:
+            raise MeasureError(f"{path} holds {len(vector)} rows, not one operating point")
+        values[name] = float(np.real(vector[0]))
+    return values
+
+
+# COMMON MODE
+
+CELL_COLUMNS = ("supply", "reference", "held", "tail", "diode", "sink", "diode_pair_vgs", "diode_pair_vdss",
+                "output_pair_vgs", "output_pair_vdss", "tail_vdss", "sink_vdss", "iref_pin")
+BUFFER_COLUMNS = ("supply", "buffer_diode", "buffer_first", "feedback_pair_vgs", "feedback_pair_vdss",
+                  "input_pair_vgs", "input_pair_vdss", "buffer_tail_vdss")
+
+
+def intersection(*ranges):
+    return max(floor for floor, _ in ranges), min(ceiling for _, ceiling in ranges)
+
+
+def pair_range(drain, vgs, vdss, headroom):
+    """Input range of one pair device: saturated above its drain, and its tail saturated below the supply."""
+    vgs, vdss = abs(vgs), abs(vdss)
+    return drain + vdss - vgs, headroom - vgs
+
+
+def transconductor_ranges(values):
+    """Floor and ceiling in V of each filter node, from one cell's operating point."""
+    headroom = values["supply"] - abs(values["tail_vdss"])
+    diode_side = pair_range(values["diode"], values["diode_pair_vgs"], values["diode_pair_vdss"], headroom)
+    output_side = pair_range(values["held"], values["output_pair_vgs"], values["output_pair_vdss"], headroom)
+    output = (values["sink"] + abs(values["sink_vdss"]),
+              values["reference"] + abs(values["output_pair_vgs"]) - abs(values["output_pair_vdss"]))
+    return {
+        "vin": output_side,
+        # vref is the diode-side input of G1, GQ and G3 and the output-side input of G2
+        "vref": intersection(diode_side, output_side),
+        "n1_input": output_side,
+        "n2_input": diode_side,
+        "output": output,
+    }
+
+
+def buffer_range(values):
+    """Input range in V of the unity-gain buffer, where both inputs move together."""
+    headroom = values["supply"] - abs(values["buffer_tail_vdss"])
+    input_side = pair_range(values["buffer_first"], values["input_pair_vgs"], values["input_pair_vdss"], headroom)
+    feedback_side = pair_range(values["buffer_diode"], values["feedback_pair_vgs"], values["feedback_pair_vdss"], headroom)
+    return intersection(input_side, feedback_side)
+
+
+def signal_margin(node_range, level=REFERENCE_V, peak=SIGNAL_PEAK_V):
+    """Least distance in V from a signal of the given peak about level to either end of the range."""
+    floor, ceiling = node_range
+    return min(level - peak - floor, ceiling - level - peak)
+
+
+def tightest(ranges):
+    node = min(ranges, key=lambda name: signal_margin(ranges[name]))
+    return node, signal_margin(ranges[node])
+
+
+def common_mode_point(folder, code):
+    cell = single_row(os.path.join(folder, f"common_mode_cell_{code}"), CELL_COLUMNS)
+    buffer = single_row(os.path.join(folder, f"common_mode_buffer_{code}"), BUFFER_COLUMNS)
+    ranges = transconductor_ranges(cell)
+    ranges["buffer"] = buffer_range(buffer)
+    return cell, ranges
+
+
+def common_mode(folder):
+    figures = {}
+    for code in (0, 15):
+        cell, ranges = common_mode_point(folder, code)
+        _, margin = tightest(ranges)
+        figures[f"vk_code{code}_v"] = cell["diode"]
+        figures[f"margin_code{code}_mv"] = margin * 1e3
+    return figures
+
+
+# TRIM
+
+def code_corners(folder):
+    """The -3 dB point in Hz of every code of one trim run."""
+    corners = {}
+    for code in CODES:
+        path = os.path.join(folder, f"trim_ac_{code}")
+        table = read_table(path)
+        response = column(table, "v(vout)", path) / column(table, "v(vsig)", path)
+        corners[code] = measure.corner_frequency(table["scale"], response)
+    return corners
+
+
+def trimmed(folder):
+    """The trim bench's figures of one run, which must have trusted operating points."""
+    figures = measure.trim(folder)
+    if "code" not in figures:
+        raise MeasureError(f"the operating points of {folder} are not trusted")
+    return figures
+
+
+def trim_exponent(corners):
+    """Exponent of f0 against the tail current, over the codes given."""
+    codes = sorted(corners)
+    return measure.power_law_exponent([FIXED_UNITS + code for code in codes], [corners[code] for code in codes])
+
+
+def reference_ratio(corner_hz, reference_hz, exponent):
+    """iref against its value at the reference point that brings f0 back there, with f0 going as iref**exponent."""
+    if corner_hz <= 0 or reference_hz <= 0 or exponent <= 0:
+        raise MeasureError("a reference ratio needs positive corners and exponent")
+    return (reference_hz / corner_hz) ** (1.0 / exponent)
+
+
+def ptat_ratio(temperature, reference=27.0):
+    return (temperature + ZERO_CELSIUS_K) / (reference + ZERO_CELSIUS_K)
+
+
+def ptat_error_pct(needed, temperature, exponent):
+    """f0 error in percent left by a PTAT iref where the ratio needed would hold f0."""
+    if needed <= 0 or exponent <= 0:
+        raise MeasureError("a PTAT error needs a positive ratio and exponent")
+    return ((ptat_ratio(temperature) / needed) ** exponent - 1.0) * 100.0
+
+
+def spread(values):
+    """Lowest, highest and highest over lowest of a set of corner frequencies."""
+    values = list(values)
+    if not values or min(values) <= 0:
+        raise MeasureError("a spread needs positive values")
+    return min(values), max(values), max(values) / min(values)
+
+
+def worst_error_pct(values, target=measure.TARGET_HZ):
+    """The value farthest from target, as a signed error in percent."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    worst = max(values, key=lambda value: abs(value - target))
+    return (worst / target - 1.0) * 100.0
+
+
+# OFFSET BUDGET
+
+BUDGET_COLUMNS = ("v(vout)", "v(vin)", "v(xdut.n2)", "v(xdut.xcore.n1)") + tuple(f"v(xdut.xcore.x{cell}_mirror)" for cell in CELLS)
+
+# A cell whose diode node sits e above its output pushes go*e into that output. The loop refers G1, G2
+# and GQ to n2 as -e/A each. G3 moves n1 by e/A, which reaches n2 as +e/A and cancels GQ.
+RESIDUAL_SIGN = {"g1": -1.0, "g2": -1.0, "gq": -1.0, "g3": 1.0}
+
+
+def cell_gain(folder, code):
+    """gm/go of one transconductor at a code, from a run of the cell bench."""
+    gm_path = os.path.join(folder, f"cell_gm_{code}")
+    go_path = os.path.join(folder, f"cell_go_{code}")
+    gm = float(np.real(column(read_table(gm_path), "i(vhold)", gm_path)[0]))
+    go = -float(np.real(column(read_table(go_path), "i(vhold)", go_path)[0]))
+    if gm <= 0 or go <= 0:
+        raise MeasureError(f"code {code}: gm {gm:g} S and go {go:g} S are not both positive")
+    return gm / go
+
+
+def diode_errors(op):
+    return {cell: op[f"v(xdut.xcore.x{cell}_mirror)"] - REFERENCE_V for cell in CELLS}
+
+
+def offset_sources(op, gain):
+    """Output offset in V by source: each cell's residual e/A referred to n2, and the buffer's own."""
+    if gain <= 0:
+        raise MeasureError(f"cell gain {gain:g} is not positive")
+    shares = {cell: RESIDUAL_SIGN[cell] * error / gain for cell, error in diode_errors(op).items()}
+    shares["buffer"] = op["v(vout)"] - op["v(xdut.n2)"]
+    return shares
+
+
+def budget_op(folder, code):
+    return single_row(os.path.join(folder, f"offset_budget_op_{code}"), BUDGET_COLUMNS)
+
+
+def offset_budget(folder):
+    figures = {}
+    for code in (0, 15):
+        op = budget_op(folder, code)
+        figures[f"offset_code{code}_mv"] = (op["v(vout)"] - op["v(vin)"]) * 1e3
+        figures[f"diode_error_g1_code{code}_mv"] = diode_errors(op)["g1"] * 1e3
+    return figures
+
+
+# MISMATCH GROUPS
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_group(block, tokens):
+    """Group of one instance, or None where it is no MOS device."""
+    model = instance_model(tokens)
+    if model not in MOS_MODELS:
+        return None
+    if block is None:
+        return "bench"
+    if block in ("bias", "buffer"):
+        return block
+    if block in ("core", "transconductor"):
+        if model == "sg13_hv_nmos":
+            return "mirrors"
+        return "tails" if tokens[2] == "vbt" else "pairs"
+    raise MeasureError(f"a MOS device in block {block}, which has no group")
+
+
+def switch_off_mismatch(text, keep):
+    """The netlist with mm_ok=0 on every MOS device outside the group keep, and the devices of each group.
+
+    keep = "all" leaves every draw. Resistors and capacitors keep theirs, because they carry no DC current.
+    """
+    lines, counts, block, control = [], {}, None, False
+    for line in logical_lines(text):
+        code = line.split(";")[0].strip()
+        tokens = code.lower().split()
+        if not tokens or tokens[0].startswith("*"):
+            lines.append(line)
+            continue
+        if tokens[0] == ".control":
+            control = True
+        elif tokens[0] == ".endc":
+            control = False
+        elif tokens[0] == ".subckt":
+            block = tokens[1]
+        elif tokens[0] == ".ends":
+            block = None
+        elif not control and tokens[0].startswith("x"):
+            group = device_group(block, tokens)
+            if group is not None:
+                counts[group] = counts.get(group, 0) + 1
+                if any(token.startswith("mm_ok") for token in tokens):
+                    raise MeasureError(f"{tokens[0]} already sets mm_ok")
+                if keep != "all" and group != keep:
+                    line = code + " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n", counts
+
+
+def instance_model(tokens):
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1] if names else None
+
+
+def group_devices(text):
+    """Number of MOS devices in each group, counting every instance of a subcircuit."""
+    own, children, block = {}, {}, None
+    subcircuits = {line.split()[1].lower() for line in logical_lines(text) if line.lower().startswith(".subckt")}
+    for line in logical_lines(text):
+        tokens = line.split(";")[0].lower().split()
+        if not tokens:
+            continue
+        if tokens[0] == ".subckt":
+            block = tokens[1]
+            own[block], children[block] = {}, {}
+        elif tokens[0] == ".ends":
+            block = None
+        elif block is not None and tokens[0].startswith("x"):
+            group = device_group(block, tokens)
+            model = instance_model(tokens)
+            if group is not None:
+                own[block][group] = own[block].get(group, 0) + 1
+            elif model in subcircuits:
+                children[block][model] = children[block].get(model, 0) + 1
+
+    def total(name):
+        counts = dict(own[name])
+        for child, number in children[name].items():
+            for group, count in total(child).items():
+                counts[group] = counts.get(group, 0) + number * count
+        return counts
+
+    instantiated = {child for block in children.values() for child in block}
+    counts = {}
+    for root in own:
+        if root not in instantiated:
+            for group, count in total(root).items():
+                counts[group] = counts.get(group, 0) + count
+    return counts
+
+
+def expand_includes(path):
+    """A deck's text with its .include lines replaced by the files, read relative to the deck."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing include {path}")
+    folder = os.path.dirname(path)
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            tokens = line.split()
+            if tokens and tokens[0].lower() == ".include":
+                lines.append(expand_includes(os.path.join(folder, tokens[1].strip("'\""))))
+            else:
+                lines.append(line)
+    return "".join(lines)
+
+
+def group_deck(header, cells, body, group):
+    """A run of the offset deck in which only the group's MOS devices draw their mismatch."""
+    title, _, rest = body.partition("\n")
+    cells_text, counts = switch_off_mismatch(cells, group)
+    body_text, _ = switch_off_mismatch(rest, group)
+    missing = [name for name in GROUPS if not counts.get(name)]
+    if missing:
+        raise MeasureError(f"no devices found for {', '.join(missing)}")
+    return f"{title}\n.include {header}\n{cells_text}{body_text}", counts
+
+
+def offset_groups(environment):
+    """Command bench: the sample's offset with every group mismatched, then with each group alone."""
+    try:
+        header = environment["SIGNOFF_HEADER"]
+        folder = environment["SIGNOFF_DIR"]
+        netlist = environment["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    with open(netlist) as handle:
+        cells = handle.read()
+    body = expand_includes(OFFSET_GROUPS_DECK)
+
+    figures = {}
+    for group in ("all",) + GROUPS:
+        deck, _ = group_deck(header, cells, body, group)
+        run_folder = os.path.join(folder, group)
+        os.makedirs(run_folder, exist_ok=True)
+        output = os.path.join(run_folder, "offset_groups_op")
+        if os.path.exists(output):
+            os.remove(output)
+        with open(os.path.join(run_folder, "run.sp"), "w") as handle:
+            handle.write(deck)
+        with open(os.path.join(run_folder, "run.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice failed on group {group}, see {run_folder}/run.log")
+        figures[f"offset_{group}_mv"] = group_offset(run_folder) * 1e3
+    for group, count in group_devices(cells).items():
+        figures[f"devices_{group}"] = count
+    return figures
+
+
+def group_offset(folder):
+    op = single_row(os.path.join(folder, "offset_groups_op"), ("v(vout)", "v(vin)"))
+    return op["v(vout)"] - op["v(vin)"]
+
+
+def sample_seed(folder):
+    path = os.path.join(folder, "header.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing header {path}")
+    with open(path) as handle:
+        match = re.search(r"^\.option\s+seed=(\d+)", handle.read(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path} sets no seed")
+    return int(match.group(1))
+
+
+def sigma(values):
+    values = np.asarray(list(values), float)
+    if len(values) < 2:
+        raise MeasureError("a sigma needs two or more samples")
+    return float(np.std(values, ddof=1))
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def group_samples(folder):
+    """Offsets in V of each group over the samples of one offset_groups run, with the seeds and device counts."""
+    base = os.path.join(folder, "spec", "offset_groups")
+    if not os.path.isdir(base):
+        raise MeasureError(f"no runs of offset_groups in {folder}")
+    offsets = {group: [] for group in ("all",) + GROUPS}
+    seeds, counts = [], None
+    for name in sorted(os.listdir(base)):
+        sample = os.path.join(base, name)
+        if not os.path.isdir(sample):
+            continue
+        seeds.append(sample_seed(sample))
+        for group in offsets:
+            offsets[group].append(group_offset(os.path.join(sample, group)))
+        with open(os.path.join(sample, "cells.spice")) as handle:
+            counts = group_devices(handle.read())
+    if not seeds:
+        raise MeasureError(f"no samples in {base}")
+    return offsets, sorted(seeds), counts, extracted_blocks(sample)
+
+
+# TABLES
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def blocks_line(extracted):
+    everything = ("bias", "core", "buffer")
+    schematic = [block for block in everything if block not in extracted]
+    parts = []
+    if extracted:
+        parts.append(f"Extracted: {', '.join(extracted)}.")
+    if schematic:
+        parts.append(f"Schematic: {', '.join(schematic)}.")
+    return " ".join(parts) + "\n"
+
+
+def signed(value, digits=3):
+    """A signed figure that prints no negative zero."""
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
+def point_label(corner, temperature):
+    return f"{corner} {temperature:g} C"
+
+
+def span(node_range):
+    return f"{node_range[0]:.2f} to {node_range[1]:.2f}"
+
+
+NODE_TITLES = {"vin": "vin and n1 as inputs", "vref": "vref", "n2_input": "n2 as input",
+               "output": "n1 and n2 as outputs", "buffer": "buffer input"}
+
+
+def common_mode_table(folder):
+    runs = bench_runs(folder, "common_mode")
+    rows, worst = [], None
+    for corner, temperature in POINTS:
+        path = pick(runs, corner, temperature)
+        for code in (0, 15):
+            cell, ranges = common_mode_point(path, code)
+            if ranges["vin"] != ranges["n1_input"]:
+                raise MeasureError("vin and n1 drive the same side of a pair, so their ranges must agree")
+            ranges = {name: ranges[name] for name in NODE_TITLES}
+            node, margin = tightest(ranges)
+            rows.append([point_label(corner, temperature), f"{cell['supply']:.2f}", code, f"{cell['iref_pin']:.3f}", f"{cell['diode']:.3f}"]
+                        + [span(ranges[name]) for name in NODE_TITLES] + [f"{margin * 1e3:.0f} ({NODE_TITLES[node]})"])
+            if worst is None or margin < worst[0]:
+                worst = (margin, NODE_TITLES[node], point_label(corner, temperature), code)
+    header = ["point", "vdd (V)", "code", "iref pin (V)", "VK (V)"] + list(NODE_TITLES.values()) + ["least margin (mV)"]
+    text = "# Common-mode range (V)\n\n" + blocks_line(extracted_blocks(path)) + "\n" + markdown_table(header, rows)
+    text += (f"\nLeast margin from 1.65 V +- {SIGNAL_PEAK_V * 1e3:.0f} mV to a range end: {worst[0] * 1e3:.0f} mV "
+             f"({worst[1]}, {worst[2]}, code {worst[3]}).\n")
+    return text
+
+
+def drift_table(folder_temperature, folder_supply, folder_corners):
+    corner_runs = bench_runs(folder_corners, "trim")
+    typical = trimmed(pick(corner_runs, "tt", 27.0))
+    code = typical["code"]
+
+    runs = bench_runs(folder_temperature, "drift")
+    rows, curve = [], {"code": code, "temperature": [], "supply": []}
+    reference_path = pick(runs, "tt", 27.0)
+    reference = code_corners(reference_path)[code]
+    for (_, _, temperature), path in sorted(runs.items(), key=lambda item: item[0][2]):
+        corners = code_corners(path)
+        exponent = trim_exponent(corners)
+        picked = measure.nearest_code(corners)
+        needed = reference_ratio(corners[code], reference, exponent)
+        rows.append([f"{temperature:g}", f"{corners[code] / 1e3:.1f}", f"{(corners[code] / reference - 1) * 100:+.1f}",
+                     picked, f"{exponent:.3f}", f"{needed:.3f}", f"{ptat_ratio(temperature):.3f}",
+                     f"{ptat_error_pct(needed, temperature, exponent):+.1f}"])
+        curve["temperature"].append((temperature, corners[code]))
+    text = f"# f0 at code {code} against temperature and supply\n\n" + blocks_line(extracted_blocks(reference_path))
+    text += f"\nTypical (tt, 3.3 V) at code {code}.\n\n"
+    text += markdown_table(["temp (C)", "f0 (kHz)", "against 27 C (%)", "best code", "exponent",
+                            "iref / iref(27 C) to hold f0", "PTAT ratio", "f0 error with a PTAT iref (%)"], rows)
+
+    runs = bench_runs(folder_supply, "drift")
+    reference = code_corners(pick(runs, "tt", 27.0, 3.3))[code]
+    rows = []
+    for (_, supply, _), path in sorted(runs.items(), key=lambda item: item[0][1]):
+        corners = code_corners(path)
+        rows.append([f"{supply:.1f}", f"{corners[code] / 1e3:.1f}", f"{(corners[code] / reference - 1) * 100:+.2f}",
+                     measure.nearest_code(corners)])
+        curve["supply"].append((supply, corners[code]))
+    text += f"\nTypical (tt, 27 C) at code {code}.\n\n"
+    text += markdown_table(["vdd (V)", "f0 (kHz)", "against 3.3 V (%)", "best code"], rows)
+    return text, curve
+
+
+def spread_table(folder_corners):
+    runs = bench_runs(folder_corners, "trim")
+    code = trimmed(pick(runs, "tt", 27.0))["code"]
+    rows, before, after = [], [], []
+    for corner, temperature in POINTS:
+        path = pick(runs, corner, temperature)
+        figures = trimmed(path)
+        fixed = code_corners(path)[code]
+        picked_hz = figures["f3db_khz"] * 1e3
+        before.append(fixed)
+        after.append(picked_hz)
+        rows.append([point_label(corner, temperature), f"{fixed / 1e3:.1f}", figures["code"], f"{picked_hz / 1e3:.1f}",
+                     signed(figures['offset_mv'])])
+    text = "# Spread of f0 over the nine points\n\n" + blocks_line(extracted_blocks(path)) + "\n"
+    text += markdown_table(["point", f"f0 at code {code} (kHz)", "trimmed code", "trimmed f0 (kHz)", "offset (mV)"], rows)
+    summary = []
+    for name, values in ((f"before trim (code {code})", before), ("after trim", after)):
+        low, high, ratio = spread(values)
+        summary.append([name, f"{low / 1e3:.1f}", f"{high / 1e3:.1f}", f"{ratio:.3f}", f"{worst_error_pct(values):+.1f}"])
+    text += "\n" + markdown_table(["", "lowest (kHz)", "highest (kHz)", "highest / lowest", "worst against 200 kHz (%)"], summary)
+    return text
+
+
+def budget_table(folder_budget, folder_cell, folder_corners):
+    budget_runs = bench_runs(folder_budget, "offset_budget")
+    cell_runs = bench_runs(folder_cell, "cell")
+    trim_runs = bench_runs(folder_corners, "trim")
+    errors_rows, share_rows = [], []
+    for corner, temperature in POINTS:
+        trim = trimmed(pick(trim_runs, corner, temperature))
+        code = trim["code"]
+        path = pick(budget_runs, corner, temperature)
+        op = budget_op(path, code)
+        gain = cell_gain(pick(cell_runs, corner, temperature), code)
+        errors = diode_errors(op)
+        shares = offset_sources(op, gain)
+        total = sum(shares.values())
+        label = point_label(corner, temperature)
+        errors_rows.append([label, code, f"{gain:.0f}"] + [signed(errors[cell] * 1e3, 0) for cell in CELLS]
+                           + [signed((op["v(xdut.xcore.n1)"] - REFERENCE_V) * 1e3)])
+        share_rows.append([label, code] + [signed(shares[cell] * 1e3) for cell in CELLS]
+                          + [signed((shares["g3"] + shares["gq"]) * 1e3), signed(shares["buffer"] * 1e3),
+                             signed(total * 1e3), signed((op["v(vout)"] - op["v(vin)"]) * 1e3), signed(trim["offset_mv"])])
+    text = "# Systematic offset by source at the trimmed code\n\n" + blocks_line(extracted_blocks(path))
+    text += "\nDiode node of each cell in the loop against 1.65 V, and one cell's gain (schematic cell).\n\n"
+    text += markdown_table(["point", "code", "A", "e G1 (mV)", "e G2 (mV)", "e GQ (mV)", "e G3 (mV)", "n1 - 1.65 V (mV)"], errors_rows)
+    text += "\nOutput offset by source (mV).\n\n"
+    text += markdown_table(["point", "code", "G1", "G2", "GQ", "G3", "G3 + GQ", "buffer", "sum", "operating point",
+                            "trim bench"], share_rows)
+    return text
+
+
+def sigma_table(folders):
+    columns = []
+    for folder in folders:
+        offsets, seeds, counts, extracted = group_samples(folder)
+        columns.append((offsets, seeds, counts, extracted))
+    header = ["group"]
+    for _, seeds, _, extracted in columns:
+        label = f"core {'extracted' if 'core' in extracted else 'schematic'}"
+        header += [f"devices, {label}", f"sigma, {label} (mV)"]
+    rows = []
+    for group in GROUPS:
+        row = [group]
+        for offsets, _, counts, _ in columns:
+            row += [counts[group], f"{sigma(offsets[group]) * 1e3:.3f}"]
+        rows.append(row)
+    row = ["root-sum-square of the groups"]
+    for offsets, _, _, _ in columns:
+        row += ["", f"{root_sum_square(sigma(offsets[group]) for group in GROUPS) * 1e3:.3f}"]
+    rows.append(row)
+    row = ["every device at once"]
+    for offsets, _, counts, _ in columns:
+        row += [sum(counts.get(group, 0) for group in GROUPS), f"{sigma(offsets['all']) * 1e3:.3f}"]
+    rows.append(row)
+    seeds = columns[0][1]
+    text = "# Offset sigma by device group\n\n"
+    text += (f"tt 3.3 V 27 C, code 7, {len(seeds)} samples with seeds {seeds[0]} to {seeds[-1]}. "
+             "Bias and buffer schematic in both runs.\n\n")
+    return text + markdown_table(header, rows)
+
+
+def tables(runs, output):
+    os.makedirs(output, exist_ok=True)
+    drift, _ = drift_table(os.path.join(runs, "drift_temperature"), os.path.join(runs, "drift_supply"),
+                           os.path.join(runs, "trim_corners"))
+    texts = {
+        "common_mode.md": common_mode_table(os.path.join(runs, "common_mode")),
+        "f0_drift.md": drift,
+        "f0_spread.md": spread_table(os.path.join(runs, "trim_corners")),
+        "offset_budget.md": budget_table(os.path.join(runs, "offset_budget"), os.path.join(runs, "cell"),
+                                         os.path.join(runs, "trim_corners")),
+        "offset_sigma.md": sigma_table([os.path.join(runs, "offset_groups"), os.path.join(runs, "offset_groups_schematic")]),
+    }
+    for name, text in texts.items():
+        with open(os.path.join(output, name), "w") as handle:
+            handle.write(text)
+        print(text)
+
+
+# MAIN
+
+POSTS = {"common_mode": common_mode, "offset_budget": offset_budget}
+USAGE = "usage: datasheet.py {common_mode|offset_budget|offset_groups} or datasheet.py tables RUNS OUTPUT"
+
+
+def main(arguments):
+    try:
+        if len(arguments) == 3 and arguments[0] == "tables":
+            tables(arguments[1], arguments[2])
+            return 0
+        if len(arguments) != 1 or arguments[0] not in list(POSTS) + ["offset_groups"]:
+            print(USAGE, file=sys.stderr)
+            return 2
+        if arguments[0] == "offset_groups":
+            figures = offset_groups(os.environ)
+        else:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                print("SIGNOFF_DIR is not set", file=sys.stderr)
+                return 2
+            figures = POSTS[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,80 @@
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.ticker import NullFormatter  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet  # noqa: E402
+from datasheet import measure  # noqa: E402
+
+CORNER_COLOURS = {"tt": "C0", "slow": "C3", "fast": "C2"}
+TEMPERATURE_STYLES = {-40.0: ":", 27.0: "-", 85.0: "--"}
+
+
+def plot_drift(runs, output):
+    _, curve = datasheet.drift_table(os.path.join(runs, "drift_temperature"), os.path.join(runs, "drift_supply"),
+                                     os.path.join(runs, "trim_corners"))
+    figure, (left, right) = plot.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
+    temperature, corner = zip(*curve["temperature"])
+    left.plot(temperature, np.array(corner) / 1e3, "o-", color="C0")
+    left.set_xlabel("temperature (C), tt 3.3 V")
+    left.set_ylabel(f"f0 at code {curve['code']} (kHz)")
+    supply, corner = zip(*curve["supply"])
+    right.plot(supply, np.array(corner) / 1e3, "o-", color="C0")
+    right.set_xlabel("vdd (V), tt 27 C")
+    for axes in (left, right):
+        axes.axhline(200, color="0.5", linewidth=0.5)
+        axes.grid(True, linewidth=0.3)
+    figure.suptitle(f"f0 at a fixed code {curve['code']}, constant iref, extracted core (scripts/plot_datasheet.py)",
+                    fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plot.close(figure)
+
+
+def plot_trimmed(runs, output):
+    trim_runs = datasheet.bench_runs(os.path.join(runs, "trim_corners"), "trim")
+    figure, axes = plot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, temperature in datasheet.POINTS:
+        folder = datasheet.pick(trim_runs, corner, temperature)
+        figures = datasheet.trimmed(folder)
+        table = measure.read_table(os.path.join(folder, f"trim_ac_{figures['code']}"))
+        gain = measure.to_db(table["v(vout)"] / table["v(vsig)"])
+        axes.semilogx(table["scale"], gain, color=CORNER_COLOURS[corner], linestyle=TEMPERATURE_STYLES[temperature],
+                      linewidth=1.0, label=f"{corner} {temperature:g} C, code {figures['code']}, {figures['f3db_khz']:.1f} kHz")
+    axes.axhline(-3, color="0.5", linewidth=0.5)
+    axes.axvspan(190e3, 210e3, color="0.9", label="190 to 210 kHz")
+    axes.set_xlim(2e4, 1e6)
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_ylim(-20, 1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vout / source (dB)")
+    axes.set_title("Trimmed response at the nine points, extracted core (scripts/plot_datasheet.py)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output)
+    plot.close(figure)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: plot_datasheet.py RUNS FOLDER", file=sys.stderr)
+        return 2
+    runs, folder = arguments
+    try:
+        plot_drift(runs, os.path.join(folder, "f0_drift.png"))
+        plot_trimmed(runs, os.path.join(folder, "response_corners.png"))
+    except measure.MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
