@@ -59,8 +59,17 @@ The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3
 | core_offset | +- 2 mV | -0.64 mV | slow 85 C, tails at code 15 | core | core extracted |
 | cell_gain | at least 650 | 1556 | fast 85 C, code 15 | sign-off | schematic cell |
 | model_shape | -0.56 to 0.04 dB | -0.220 to -0.059 dB | fast | sign-off | model |
+| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.259 to -0.093 dB | fast 27 C | sign-off | core extracted |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 196.3 to 203.9 kHz | fast 27 C | sign-off | core extracted |
+| trim_code_inside | codes 1 to 14 | codes 1 to 13 | fast -40 C, slow 85 C | sign-off | core extracted |
+| offset_schematic | +- 1.5 mV | -0.49 mV | slow 85 C | sign-off | core extracted |
+| peaking | at most 0.2 dB | 0.009 dB | tt | sign-off | core extracted |
+| operating_point (worst vout - vin over 16 codes) | at most 50 mV | 0.64 mV | slow 85 C | sign-off | core extracted |
+| gain_margin (buffer loop) | at least 10 dB | 15.8 dB | slow, switch open | sign-off | core extracted |
+| dc_gain_samples (each of 30 samples) | 0 +- 0.5 dB | +0.119 dB | tt -40 C, sample 29 | sign-off | core extracted |
+| dc_gain_sigma (stretch) | at most 0.06 dB | 0.044 to 0.053 dB | tt -40 C | sign-off | core extracted |
 
-The project's other rows (butterworth_shape, gain_margin, dc_gain_samples and the rest) are listed in the README with the same run.
+The rows from butterworth_shape down are the project's own, which hold the design review's covering tests and the Butterworth shape.
 
 ## Response at the nine trim points
 
