@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -53,6 +55,23 @@ def column(table, name, path="table"):
     if name not in table:
         raise MeasureError(f"{path} has no column {name}")
     return table[name]
+
+
+# SIMULATION
+
+def run_deck(folder, name, text):
+    """Run a deck written by a command bench; any ngspice error fails it."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    failed = [line for line in log.splitlines()
+              if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|not found", line, re.IGNORECASE)]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {name}.sp: {failed[0] if failed else 'exit ' + str(result.returncode)}")
 
 
 # FREQUENCY RESPONSE

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, corner_frequency, nearest_code, read_table, relative_gain_db  # noqa: E402
+from measure import MeasureError, column, corner_frequency, nearest_code, read_table, relative_gain_db, run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIT_HZ = 200e3
@@ -112,20 +112,6 @@ def wiring_farads(wiring):
             raise MeasureError(f"unparsed capacitor value {value}")
         total += float(match.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
     return total
-
-
-def run_deck(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    failed = [line for line in log.splitlines()
-              if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|not found", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {name}.sp: {failed[0] if failed else 'exit ' + str(result.returncode)}")
 
 
 # FITS

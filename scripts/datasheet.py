@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -421,12 +420,7 @@ def offset_groups(environment):
         output = os.path.join(run_folder, "offset_groups_op")
         if os.path.exists(output):
             os.remove(output)
-        with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-            handle.write(deck)
-        with open(os.path.join(run_folder, "run.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on group {group}, see {run_folder}/run.log")
+        measure.run_deck(run_folder, "run", deck)
         figures[f"offset_{group}_mv"] = group_offset(run_folder) * 1e3
     for group, count in group_devices(cells).items():
         figures[f"devices_{group}"] = count

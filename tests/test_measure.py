@@ -424,3 +424,15 @@ def test_exponent_needs_positive_points():
         measure.power_law_exponent([1e-6], [8e-6])
     with pytest.raises(measure.MeasureError):
         measure.power_law_exponent([1e-6, 0.0], [8e-6, 9e-6])
+
+
+# SIMULATION FAILURE
+
+def test_a_failed_simulation_stops_the_bench(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run_deck(str(tmp_path), "broken", "Broken deck\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+def test_a_clean_simulation_passes(tmp_path):
+    measure.run_deck(str(tmp_path), "divider", "Divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert "v(b) = 5" in (tmp_path / "divider.log").read_text()

@@ -85,7 +85,7 @@ The model bench (benches/model.py, the command bench `model`) writes that set fr
 | slow, -40 C | 5 | 196.42 kHz | 197.08 kHz | +0.33 % | -0.220 dB | -0.259 dB |
 | fast, 85 C | 6 | 197.64 kHz | 198.07 kHz | +0.22 % | -0.059 dB | -0.113 dB |
 
-These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. The model carries the third harmonic within 1 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
+These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In those records of 2026-12-25 (tt, code 6, extracted core against the model) the model carries the third harmonic within 1 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the common-mode range at the nine points, f0 against temperature and supply at one code, and the error budget. `make datasheet-runs` makes its tables and plots.
 
