@@ -32,9 +32,12 @@ rules: layout
 # The GDS is built, never committed.
 layout: build/layout/core.gds
 
+# The kit's PCell library writes and deletes fixed-name files in the temporary folder, so each
+# build gets a folder of its own; the fault builds of a sign-off run draw the core at once.
 build/layout/core.gds: layout/core.py
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd output=$@
+	folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/core.py -rd output=$@; status=$$?; rm -rf "$$folder"; exit $$status
 
 # SIGN-OFF
 signoff: setup layout
