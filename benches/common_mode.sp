@@ -8,14 +8,14 @@ Common-mode range of one Rasbiq transconductor and the buffer at codes 0 and 15
 * Inputs at the signal reference and output held at 1.65 V, where the filter loop holds it.
 * The cell and the buffer keep their schematic device names, so their operating points can be
 * probed without --schematic. Only the extracted core is renumbered.
-Xbias vdd 0 iref trim0 trim1 trim2 trim3 vbt vbb bias
+Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vref vref vbt n2 core ; the real load on vbt
 Xcell vdd 0 vref vref held vbt transconductor
 Vhold held 0 dc 1.65
 
 * BUFFER
 * Unity gain at the signal reference, as it follows n2.
-Xbuffer vdd 0 vref follower follower vbb buffer
+Xbuffer vdd 0 vref follower follower vbb pd buffer
 
 .control
 * A failed operating point must stop the run, not fall back to a transient one.

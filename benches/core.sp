@@ -9,7 +9,7 @@ Vsig vsig 0 dc 1.65
 Rvin vsig vin 10k
 
 * CORE ON THE BIAS BLOCK
-Xbias vdd 0 iref trim0 trim1 trim2 trim3 vbt vbb bias
+Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vin vref vbt n2 core
 
 .control

@@ -1,5 +1,5 @@
 * DEFAULTS
-.param code=7 adc_switch=1 supply_ac=0 ramp=10u
+.param code=7 adc_switch=1 supply_ac=0 ramp=10u pd=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -25,3 +25,8 @@ Rtrim0 trim0_source trim0 1k
 Rtrim1 trim1_source trim1 1k
 Rtrim2 trim2_source trim2 1k
 Rtrim3 trim3_source trim3 1k
+
+* POWER-DOWN PIN
+* Driven like the trim pins, low unless a bench sets pd.
+Vpd pd_source 0 dc {vdd*pd} pwl(0 0 {ramp} {vdd*pd})
+Rpd pd_source pd 1k

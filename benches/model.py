@@ -43,7 +43,7 @@ destroy all
 """ for code in range(16))
     return (deck_head("Model bench, whole IP at every code", header, netlist, [os.path.join(ROOT, "benches/adc.spice")])
             + "Vsig vsig 0 dc 1.65 ac 1\nRvin vsig vin 10k\n"
-            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq\n"
+            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
             + CONTROL_HEAD + loop + ".endc\n.end\n")
 
 
@@ -53,7 +53,7 @@ def nodes_deck(header, netlist, code, v1, v2):
     return (deck_head("Model bench, node capacitance with n1 and n2 held", header, netlist, [os.path.join(ROOT, "benches/adc.spice")])
             + f".param code={code}\n"
             + "Vsig vsig 0 dc 1.65 ac 0\nRvin vsig vin 10k\n"
-            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq\n"
+            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
             + f"Vnode1 xdut.xcore.n1 0 dc {v1:.10e} ac 1\n"
             + f"Vnode2 xdut.n2 0 dc {v2:.10e} ac 0\n"
             + CONTROL_HEAD
@@ -68,7 +68,7 @@ def cell_deck(header, netlist, code, wiring):
     return (deck_head("Model bench, one transconductor on its drawn wiring", header, netlist,
                       [os.path.join(ROOT, "cells/transconductor.spice")])
             + f".param code={code}\n"
-            + "Xbias vdd 0 iref trim0 trim1 trim2 trim3 vbt vbb bias\n"
+            + "Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias\n"
             + "Xcore vdd 0 vref vref vbt n2 core\n"
             + "Vcell vdd cell_vdd 0\n"
             + "Xcell cell_vdd 0 vref inn held vbt transconductor\n"

@@ -9,7 +9,7 @@ Vsig vsig 0 dc 1.65
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
 
 
 .control

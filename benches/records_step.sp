@@ -18,7 +18,7 @@ Vsig vsig 0 dc 1.65 pwl(0 0 {ramp} 1.65 {edge} 1.65 {edge + 1n} {1.65 + step})
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
 
 .control
 optran 1 1 1 0 0 0

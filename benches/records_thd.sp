@@ -24,7 +24,7 @@ Vsig vsig vsig_dc dc 0 sin(0 {amplitude/2} {frequency} {onset})
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 vout rasbiq
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
 
 .control
 optran 1 1 1 0 0 0

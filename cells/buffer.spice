@@ -1,4 +1,4 @@
-.subckt buffer vdd vss inp inn out vbb
+.subckt buffer vdd vss inp inn out vbb pd
 
 * TAIL CURRENT
 XMT1 tail vbb vdd vdd sg13_hv_pmos w=4u l=2u  ; bias unit, 1 uA
@@ -28,6 +28,9 @@ XML7 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
 XML8 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
 XML9 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
 XML10 out vbb vdd vdd sg13_hv_pmos w=4u l=2u
+
+* POWER-DOWN
+XMPD first pd vss vss sg13_hv_nmos w=0.3u l=0.45u ; second stage off, so vout is left high impedance
 
 * COMPENSATION
 * About 25 kOhm, 1.5 times 1/gm of XM6. Above 1/gm6 the zero buys phase into 2 pF,

@@ -1,9 +1,9 @@
-.subckt rasbiq vdd vss vin vref iref trim0 trim1 trim2 trim3 vout
+.subckt rasbiq vdd vss vin vref iref trim0 trim1 trim2 trim3 pd vout
 
 * BLOCKS
-Xbias vdd vss iref trim0 trim1 trim2 trim3 vbt vbb bias
+Xbias vdd vss iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd vss vin vref vbt n2 core
-Xbuffer vdd vss n2 vout vout vbb buffer ; unity gain, inn tied to vout
+Xbuffer vdd vss n2 vout vout vbb pd buffer ; unity gain, inn tied to vout
 
 * WIRE LOADS
 XCP1 vbt vss cparasitic c=10f ; tail bias across the core
