@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/buffer.spice
+DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/core.spice cells/buffer.spice
 
 .PHONY: setup typical test devices rules layout signoff crossings plots clean
 
@@ -15,7 +15,8 @@ build/.setup: requirements.txt
 	@mkdir -p build && touch $@
 
 # MAIN BENCH AT TYPICAL
-typical: setup
+# The core is simulated as extracted from its GDS, so a fresh clone draws it first.
+typical: setup layout
 	signoff sim signoff/rasbiq.toml function --corner tt
 
 # TESTS

@@ -10,7 +10,7 @@ Rvin vsig vin 10k
 
 * CORE ON THE BIAS BLOCK
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
-Xcore vdd 0 vin vref vbt n2 core
+Xcore vdd 0 vin vref vbt n2 pd pdb core
 
 .control
 * A failed operating point must stop the run, not fall back to a transient one.

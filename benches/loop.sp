@@ -11,7 +11,7 @@ Rvin vsig vin 10k
 * IP WITH THE BUFFER LOOP OPENED
 * The same blocks and wire loads as the top cell, with a probe in the buffer's feedback.
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
-Xcore vdd 0 vin vref vbt n2 core
+Xcore vdd 0 vin vref vbt n2 pd pdb core
 Xbuffer vdd 0 n2 inn vout vbb pd buffer
 XCP1 vbt 0 cparasitic c=10f
 XCP2 vbb 0 cparasitic c=5f

@@ -69,7 +69,7 @@ def cell_deck(header, netlist, code, wiring):
                       [os.path.join(ROOT, "cells/transconductor.spice")])
             + f".param code={code}\n"
             + "Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias\n"
-            + "Xcore vdd 0 vref vref vbt n2 core\n"
+            + "Xcore vdd 0 vref vref vbt n2 pd pdb core\n"
             + "Vcell vdd cell_vdd 0\n"
             + "Xcell cell_vdd 0 vref inn held vbt transconductor\n"
             + "Vinput inn vref dc 0 ac 1\n"

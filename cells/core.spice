@@ -1,4 +1,4 @@
-.subckt core vdd vss vin vref vbt n2
+.subckt core vdd vss vin vref vbt n2 pd pdb
 
 * TRANSCONDUCTORS
 * G3 and GQ face the same way on purpose. They are identical, share n1 with the same
@@ -8,6 +8,14 @@ XG1 vdd vss vref vin n1 vbt transconductor ; input
 XG2 vdd vss n2 vref n1 vbt transconductor ; feedback integrator
 XGQ vdd vss vref n1 n1 vbt transconductor ; damping, 1/gm load
 XG3 vdd vss vref n1 n2 vbt transconductor ; forward integrator
+
+* POWER-DOWN HOLD
+* Transmission gates hold n1 and n2 at vref, so a wake-up starts at the operating point.
+* In operation both sides sit at 1.65 V, so the open switches leak next to nothing.
+XSN1 n1 pd vref vss sg13_hv_nmos w=0.3u l=0.45u
+XSP1 n1 pdb vref vdd sg13_hv_pmos w=0.3u l=0.4u
+XSN2 n2 pd vref vss sg13_hv_nmos w=0.3u l=0.45u
+XSP2 n2 pdb vref vdd sg13_hv_pmos w=0.3u l=0.4u
 
 * C1 FOUR UNITS
 * C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole.

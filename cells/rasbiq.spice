@@ -2,7 +2,7 @@
 
 * BLOCKS
 Xbias vdd vss iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
-Xcore vdd vss vin vref vbt n2 core
+Xcore vdd vss vin vref vbt n2 pd pdb core
 Xbuffer vdd vss n2 vout vout vbb pd buffer ; unity gain, inn tied to vout
 
 * WIRE LOADS
