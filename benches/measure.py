@@ -390,7 +390,53 @@ def psrr(folder):
     return {"psrr_db": -log_interpolate(table["scale"], to_db(ripple), 1e3)}
 
 
-BENCHES = {"core": core, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
+RANGE_CENTRE_V = 1.65
+RANGE_TOLERANCE_V = 1e-3
+
+
+def window_edges(vin, error, centre=RANGE_CENTRE_V, tolerance=RANGE_TOLERANCE_V):
+    """Ends of the input interval around centre in which error stays within tolerance of its value at centre."""
+    order = np.argsort(vin)
+    vin, error = np.asarray(vin, float)[order], np.asarray(error, float)[order]
+    if not vin[0] < centre < vin[-1]:
+        raise MeasureError(f"the sweep {vin[0]:g} to {vin[-1]:g} V does not hold {centre:g} V")
+    reference = float(np.interp(centre, vin, error))
+    above = vin > centre
+    edges = []
+    for inputs, errors in ((vin[above], error[above]), (vin[~above][::-1], error[~above][::-1])):
+        # walk away from the centre; the excess is the deviation beyond tolerance
+        previous_input, previous_excess = centre, -tolerance
+        for value, excess in zip(inputs, np.abs(errors - reference) - tolerance):
+            if excess > 0:
+                share = -previous_excess / (excess - previous_excess)
+                edges.append(float(previous_input + share * (value - previous_input)))
+                break
+            previous_input, previous_excess = value, excess
+        else:
+            raise MeasureError(f"the window reaches the end of the sweep at {inputs[-1]:g} V")
+    high, low = edges
+    return low, high
+
+
+def input_range(folder):
+    lows, highs, sweeps = [], [], []
+    for name in ("range_up", "range_down"):
+        path = os.path.join(folder, name)
+        table = read_table(path)
+        vin = column(table, "v(vin)", path)
+        error = column(table, "v(vout)", path) - vin
+        low, high = window_edges(vin, error)
+        lows.append(low)
+        highs.append(high)
+        sweeps.append((vin, error))
+    # the largest gap between the two directions, where a second operating point would show
+    (up_vin, up_error), (down_vin, down_error) = sweeps
+    order = np.argsort(down_vin)
+    gap = np.abs(up_error - np.interp(up_vin, down_vin[order], down_error[order]))
+    return {"range_low_v": max(lows), "range_high_v": min(highs), "range_gap_mv": float(np.max(gap)) * 1e3}
+
+
+BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
 
 
 def main(arguments):

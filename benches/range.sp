@@ -1,0 +1,33 @@
+DC input range of Rasbiq at the trimmed code
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+Vsig vsig 0 dc 1.65 ac 1
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+
+.control
+* A failed operating point must stop the run, not fall back to a transient one.
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+.include trim_search.ctl
+
+* SWEEPS UP AND DOWN
+* Each point starts from the last one, so a second operating point would show as a gap
+* between the two directions.
+alterparam code = $best_code
+reset
+echo "code = $best_code"
+dc Vsig 1.2 2.1 2m
+wrdata range_up v(vout) v(vin)
+destroy all
+dc Vsig 2.1 1.2 -2m
+wrdata range_down v(vout) v(vin)
+.endc
+.end
