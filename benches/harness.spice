@@ -1,5 +1,5 @@
 * DEFAULTS
-.param code=7 adc_switch=1 supply_ac=0 ramp=10u pd=0
+.param code=7 adc_switch=1 supply_ac=0 ramp=10u pd=0 iref_current=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -9,7 +9,7 @@ Vsupply vsupply 0 dc {vdd} ac {supply_ac} pwl(0 0 {ramp} {vdd})
 Rsupply vsupply vdd 1
 
 * REFERENCE CURRENT
-Iref vdd iref dc 1u pwl(0 0 {ramp} 1u)
+Iref vdd iref dc {iref_current} pwl(0 0 {ramp} {iref_current})
 Riref vdd iref 50meg
 
 * SIGNAL REFERENCE

@@ -436,7 +436,125 @@ def input_range(folder):
     return {"range_low_v": max(lows), "range_high_v": min(highs), "range_gap_mv": float(np.max(gap)) * 1e3}
 
 
+# POWER-DOWN
+
+ADC_PERIOD_S = 1e-6
+WAKE_TOLERANCE_V = 1e-3
+WAKE_FINAL_S = 10e-6
+ASLEEP_WINDOW_S = 100e-6
+LEAK_LEVELS = ("0.3", "3.0")
+
+
+def falling_edge(time, values, level):
+    """Time at which values fall through level, which they must do exactly once."""
+    values = np.asarray(values, float)
+    above = values >= level
+    edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} falling edges through {level:g}, not one")
+    index = edges[0]
+    share = (values[index] - level) / (values[index] - values[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settling_time(time, values, start, tolerance=WAKE_TOLERANCE_V, period=ADC_PERIOD_S, final=WAKE_FINAL_S):
+    """Time from start until the period average of values stays within tolerance of its mean over the last final seconds."""
+    settled_from = time[-1] - final
+    if not time[0] <= start < settled_from - period:
+        raise MeasureError(f"the record ends too soon after {start:g} s")
+    step = period / 1000
+    uniform = np.arange(time[0], time[-1], step)
+    samples = np.interp(uniform, time, values)
+    level = float(np.mean(samples[uniform >= settled_from]))
+
+    # centred average over one period
+    width = 1000
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    average = (sums[width:] - sums[:-width]) / width
+    centres = uniform[:len(average)] + (width - 1) / 2 * step
+
+    after = centres >= start
+    outside = np.nonzero(after & (np.abs(average - level) > tolerance))[0]
+    if len(outside) == 0:
+        raise MeasureError("the output never leaves its settled band, so there is nothing to time")
+    last = outside[-1]
+    if centres[last] >= settled_from - period:
+        raise MeasureError("the output does not settle within the record")
+    return float(centres[last + 1] - start)
+
+
+def mean_between(time, values, start, stop):
+    """Mean of a piecewise-linear record from start to stop, by the trapezoid rule on its own points.
+
+    A uniform grid would alias the ADC clock's nanosecond current spikes.
+    """
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def largest_magnitude(values):
+    if len(values) == 0:
+        raise MeasureError("no values to choose from")
+    return float(max(abs(value) for value in values))
+
+
+def powerdown(folder):
+    path = os.path.join(folder, "powerdown_asleep")
+    table = read_table(path)
+    time = table["scale"]
+    drawn = mean_between(time, column(table, "i(vip)", path), time[-1] - ASLEEP_WINDOW_S, time[-1])
+
+    path = os.path.join(folder, "powerdown_wake")
+    table = read_table(path)
+    time = table["scale"]
+    pin = column(table, "v(sleep)", path)
+    edge = falling_edge(time, pin, np.max(pin) / 2)
+    # Every ADC clock edge kicks vout by about 2 mV for some 20 ns, which the converter never
+    # samples, so the settling is judged on vout averaged over one clock period.
+    wakeup = settling_time(time, column(table, "v(vout)", path), edge)
+
+    leaks = []
+    for level in LEAK_LEVELS:
+        path = os.path.join(folder, f"powerdown_leak_{level}")
+        table = read_table(path)
+        time = table["scale"]
+        leaks.append(mean_between(time, column(table, "i(vpin)", path), time[-1] - ASLEEP_WINDOW_S, time[-1]))
+    return {
+        "pd_current_na": drawn * 1e9,
+        "wakeup_us": wakeup * 1e6,
+        "vout_leak_na": largest_magnitude(leaks) * 1e9,
+    }
+
+
+TOGGLE_START_S = 100e-6
+
+
+def pd_toggle(folder):
+    figures = {}
+    for run in ("awake", "slept"):
+        path = os.path.join(folder, f"pd_toggle_{run}")
+        table = read_table(path)
+        time = table["scale"]
+        output = harmonics(time, column(table, "v(vout)", path), FUNCTION_TONE_HZ, TOGGLE_START_S, FUNCTION_PERIODS)
+        reference = harmonics(time, column(table, "v(vsig)", path), FUNCTION_TONE_HZ, TOGGLE_START_S, FUNCTION_PERIODS)
+        figures[run] = (20 * math.log10(abs(output[0]) / abs(reference[0])), thd_dbc(output))
+    (gain, thd), (awake_gain, awake_thd) = figures["slept"], figures["awake"]
+    return {
+        "gain_db": gain,
+        "thd_dbc": thd,
+        "gain_change_db": gain - awake_gain,
+        "thd_change_db": thd - awake_thd,
+    }
+
+
 BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
+BENCHES.update(powerdown=powerdown, pd_toggle=pd_toggle)
 
 
 def main(arguments):

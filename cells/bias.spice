@@ -7,9 +7,9 @@ XMIN pdb pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 * REFERENCE SWITCH
 * In power-down the pin is parked at vdd, so the chip's PMOS reference stops conducting,
 * and the gate line goes to vss, so every NMOS copy turns off.
-XMSN iref pdb cascode vss sg13_hv_nmos w=1u l=0.45u ; transmission gate, the pin sits near 1.3 to 1.7 V
+XMSN iref pdb cascode vss sg13_hv_nmos w=1u l=0.45u ; transmission gate, under 6 mV at 1 uA with the pin near 1.3 to 1.7 V
 XMSP iref pd cascode vdd sg13_hv_pmos w=1u l=0.4u
-XMPI iref pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+XMPI iref pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum size, the parked pin carries only leakage
 XMGL mirror pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * BIAS LINES OFF

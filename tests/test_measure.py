@@ -501,3 +501,135 @@ def test_a_failed_simulation_stops_the_bench(tmp_path):
 def test_a_clean_simulation_passes(tmp_path):
     measure.run_deck(str(tmp_path), "divider", "Divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
     assert "v(b) = 5" in (tmp_path / "divider.log").read_text()
+
+
+# POWER-DOWN
+
+WAKE_TIME = np.arange(0, 100e-6, 2e-9)
+
+
+def pin_record(falls_at):
+    pin = np.minimum(WAKE_TIME / 10e-6, 1.0) * 3.3
+    return np.where(WAKE_TIME < falls_at, pin, np.maximum(3.3 - (WAKE_TIME - falls_at) / 10e-9 * 3.3, 0.0))
+
+
+def settling_record(start, tau, sign=1.0, kicks=True):
+    after = np.clip(WAKE_TIME - start, 0, None)
+    vout = 1.65 - sign * 1.6 * np.where(WAKE_TIME > start, np.exp(-after / tau), 1.0)
+    if kicks:
+        # 2 mV for 20 ns at every ADC clock edge
+        vout = vout + np.where((WAKE_TIME % 0.5e-6) < 20e-9, 2e-3, 0.0)
+    return vout
+
+
+def test_falling_edge_of_the_pin():
+    assert measure.falling_edge(WAKE_TIME, pin_record(40e-6), 1.65) == pytest.approx(40.005e-6, abs=1e-9)
+
+
+def test_falling_edge_needs_exactly_one():
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(WAKE_TIME, np.full(len(WAKE_TIME), 3.3), 1.65)
+    twice = np.where((WAKE_TIME < 40e-6) | ((WAKE_TIME > 60e-6) & (WAKE_TIME < 80e-6)), 3.3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(WAKE_TIME, twice, 1.65)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_of_an_exponential_through_clock_kicks(sign):
+    # 1.6 V decaying with 2 us reaches 1 mV after 2 us ln(1600); the centred 1 us average adds 0.02 us
+    vout = settling_record(40e-6, 2e-6, sign)
+    assert measure.settling_time(WAKE_TIME, vout, 40e-6) == pytest.approx(14.78e-6, abs=0.03e-6)
+
+
+def test_settling_scales_with_the_time_constant():
+    vout = settling_record(40e-6, 1e-6, kicks=False)
+    assert measure.settling_time(WAKE_TIME, vout, 40e-6) == pytest.approx(7.39e-6, abs=0.03e-6)
+
+
+def test_settling_of_a_flat_output_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(WAKE_TIME, np.full(len(WAKE_TIME), 1.65), 40e-6)
+
+
+def test_settling_beyond_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(WAKE_TIME, settling_record(40e-6, 8e-6), 40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(WAKE_TIME, settling_record(40e-6, 2e-6), 95e-6)
+
+
+def test_mean_counts_a_nanosecond_spike_exactly():
+    # 2 nA plus a 2 ns triangle of 1 uA, which adds 1 nA over 1 us
+    time = np.array([0.0, 0.5e-6, 0.501e-6, 0.502e-6, 1e-6])
+    current = 2e-9 + np.array([0.0, 0.0, 1e-6, 0.0, 0.0])
+    assert measure.mean_between(time, current, 0.0, 1e-6) == pytest.approx(3e-9, rel=1e-9)
+    assert measure.mean_between(time, current, 0.6e-6, 1e-6) == pytest.approx(2e-9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, current, 0.5e-6, 2e-6)
+
+
+@pytest.mark.parametrize("values", [(-0.4e-9, 0.1e-9), (0.1e-9, -0.4e-9)])
+def test_largest_leak_in_both_orders(values):
+    assert measure.largest_magnitude(values) == pytest.approx(0.4e-9)
+
+
+def test_largest_leak_needs_values():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_magnitude([])
+
+
+def write_powerdown_folder(folder, leaks):
+    time = np.arange(0, 600e-6, 0.1e-6)
+    # the current falls as floating nodes charge, then settles at 3 nA
+    drawn = 3e-9 + 5e-9 * np.exp(-time / 50e-6)
+    write_table(folder / "powerdown_asleep", ["time", "i(vip)"], np.column_stack([time, drawn]))
+    write_table(folder / "powerdown_wake", ["time", "v(vout)", "v(sleep)"],
+                np.column_stack([WAKE_TIME, settling_record(40.005e-6, 2e-6), pin_record(40e-6)]))
+    time = np.arange(0, 200e-6, 0.1e-6)
+    for level, leak in zip(("0.3", "3.0"), leaks):
+        write_table(folder / f"powerdown_leak_{level}", ["time", "i(vpin)"], np.column_stack([time, np.full(len(time), leak)]))
+
+
+@pytest.mark.parametrize("leaks", [(-0.4e-9, 0.1e-9), (0.1e-9, -0.4e-9)])
+def test_powerdown_figures(tmp_path, leaks):
+    write_powerdown_folder(tmp_path, leaks)
+    figures = measure.powerdown(str(tmp_path))
+    assert figures["pd_current_na"] == pytest.approx(3.0, abs=0.01)
+    assert figures["wakeup_us"] == pytest.approx(14.78, abs=0.03)
+    assert figures["vout_leak_na"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_powerdown_with_a_leak_run_missing_fails(tmp_path):
+    write_powerdown_folder(tmp_path, (0.1e-9, 0.2e-9))
+    (tmp_path / "powerdown_leak_3.0").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(str(tmp_path))
+
+
+def test_powerdown_with_a_garbled_record_fails(tmp_path):
+    write_powerdown_folder(tmp_path, (0.1e-9, 0.2e-9))
+    (tmp_path / "powerdown_asleep").write_text("time i(vip)\n0 1e-9\n1e-6 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(str(tmp_path))
+
+
+def write_toggle_run(path, amplitude, second):
+    vsig = 1.65 + 0.03 * np.sin(2 * np.pi * 20e3 * TIME)
+    vout = 1.65 + amplitude * np.sin(2 * np.pi * 20e3 * TIME) + second * np.sin(4 * np.pi * 20e3 * TIME)
+    write_table(path, ["time", "v(vout)", "v(vsig)", "v(sleep)"], np.column_stack([TIME, vout, vsig, np.zeros(len(TIME))]))
+
+
+def test_toggle_differences_from_the_run_that_never_slept(tmp_path):
+    write_toggle_run(tmp_path / "pd_toggle_awake", 0.03, 0.0003)
+    write_toggle_run(tmp_path / "pd_toggle_slept", 0.0297, 0.0006)
+    figures = measure.pd_toggle(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.99), abs=1e-3)
+    assert figures["thd_dbc"] == pytest.approx(20 * math.log10(0.0006 / 0.0297), abs=0.02)
+    assert figures["gain_change_db"] == pytest.approx(-0.0873, abs=1e-3)
+    assert figures["thd_change_db"] == pytest.approx(6.11, abs=0.02)
+
+
+def test_toggle_with_a_run_missing_fails(tmp_path):
+    write_toggle_run(tmp_path / "pd_toggle_awake", 0.03, 0.0003)
+    with pytest.raises(measure.MeasureError):
+        measure.pd_toggle(str(tmp_path))

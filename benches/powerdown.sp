@@ -1,0 +1,83 @@
+Power-down of Rasbiq: supply current, wake-up and output leakage
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* REFERENCE MIRROR
+* An ideal source into a pin that a switch opens would drive it to hundreds of volts, so iref
+* comes from a PMOS mirror on vdd as on the chip, and the harness's own source carries nothing.
+* The diode branch is the chip's reference itself and sits ahead of the supply ammeter, so it
+* stays out of the power-down current; the output device is counted with the IP.
+.param iref_current=0
+XMref reference reference vdd vdd sg13_hv_pmos w=2u l=4u
+Ireference reference 0 dc 1u pwl(0 0 {ramp} 1u)
+XMout iref reference vdd_ip vdd_ip sg13_hv_pmos w=2u l=4u ; matches XMref
+Vip vdd vdd_ip 0 ; supply ammeter
+
+* POWER-DOWN PIN
+* The pin needs edges during a run, so the deck drives it through its own 1 kOhm and leaves
+* the harness's pd driver unconnected. It is asserted from power-up (asleep=1) or at sleep,
+* and released at wake.
+.param asleep=1 sleep=20u wake=1
+Vsleep sleep_source 0 dc 0 pwl(0 0 {ramp} {vdd*asleep} {sleep} {vdd*asleep} {sleep+10n} {vdd}
++ {wake} {vdd} {wake+10n} 0)
+Rsleep sleep_source sleep 1k
+
+* SIGNAL
+Vsig vsig 0 dc 1.65 ac 1
+Rvin vsig vin 10k
+
+* FORCED OUTPUT
+* Rforce is open except in the leakage runs. The ammeter sits between the pin and the ADC load.
+.param force_ohms=1e15 force_level=0.3
+Vforce force 0 dc {force_level} pwl(0 0 {ramp} {force_level})
+Rforce vout force {force_ohms}
+Vpin vout pin 0
+
+* DEVICE UNDER TEST
+Xdut vdd_ip 0 vin vref iref trim0 trim1 trim2 trim3 sleep pin rasbiq
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+.include trim_search.ctl
+alterparam code = $best_code
+echo "code = $best_code"
+
+* ASLEEP
+* Asserted once the filter runs, so vout floats from near 1.65 V. Asleep from power-up it would
+* start near vss and drift for milliseconds on the ADC's 1 GOhm leakage.
+alterparam asleep = 0
+alterparam sleep = 40u
+reset
+save i(vip)
+tran 1u 600u
+wrdata powerdown_asleep i(vip)
+destroy all
+
+* WAKE-UP
+* Asleep from power-up, so vout starts near vss and makes its whole swing.
+alterparam asleep = 1
+alterparam sleep = 20u
+alterparam wake = 40u
+reset
+save v(vout) v(sleep)
+tran 10n 100u 0 20n
+wrdata powerdown_wake v(vout) v(sleep)
+destroy all
+
+* OUTPUT LEAKAGE
+alterparam wake = 1
+alterparam force_ohms = 1
+foreach level 0.3 3.0
+  alterparam force_level = $level
+  reset
+  save i(vpin)
+  tran 1u 200u
+  wrdata powerdown_leak_$level i(vpin)
+  destroy all
+end
+.endc
+.end
