@@ -669,16 +669,72 @@ def tables(runs, output):
         print(text)
 
 
+# NODE CAPACITANCE
+
+MIM_AREA_F_PER_UM2 = 1.5e-15   # cap_cmim at typical
+MIM_EDGE_F_PER_UM = 40e-18
+SUFFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def si_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)", text.lower())
+    if not match:
+        raise MeasureError(f"unparsed value {text}")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def node_capacitance(netlist_path, nodes=("n1", "n2")):
+    """Drawn MIM capacitance (top plate on the node) and wiring capacitance on each node of an extracted netlist, in F."""
+    if not os.path.isfile(netlist_path):
+        raise MeasureError(f"missing netlist {netlist_path}")
+    mim = {node: 0.0 for node in nodes}
+    wiring = {node: 0.0 for node in nodes}
+    with open(netlist_path) as handle:
+        text = handle.read()
+    for line in logical_lines(text):
+        tokens = line.split()
+        if not tokens:
+            continue
+        name = tokens[0].lower()
+        if name.startswith("c") and len(tokens) >= 4:
+            for node in set(tokens[1:3]) & set(nodes):
+                wiring[node] += si_value(tokens[3])
+        elif name.startswith("x") and instance_model([token.lower() for token in tokens]) == "cap_cmim":
+            if tokens[1] in mim:
+                size = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+                width, length = si_value(size["w"]) * 1e6, si_value(size["l"]) * 1e6
+                mim[tokens[1]] += width * length * MIM_AREA_F_PER_UM2 + 2 * (width + length) * MIM_EDGE_F_PER_UM
+    for node in nodes:
+        if mim[node] == 0:
+            raise MeasureError(f"no MIM capacitor on {node} in {netlist_path}")
+    return mim, wiring
+
+
+def capacitance_figures(netlist_path):
+    mim, wiring = node_capacitance(netlist_path)
+    return {
+        "c1_mim_pf": mim["n1"] * 1e12, "c1_wiring_ff": wiring["n1"] * 1e15,
+        "c2_mim_pf": mim["n2"] * 1e12, "c2_wiring_ff": wiring["n2"] * 1e15,
+        "c2_c1_drawn": mim["n2"] / mim["n1"],
+        "c2_c1_with_wiring": (mim["n2"] + wiring["n2"]) / (mim["n1"] + wiring["n1"]),
+    }
+
+
 # MAIN
 
 POSTS = {"common_mode": common_mode, "offset_budget": offset_budget}
-USAGE = "usage: datasheet.py {common_mode|offset_budget|offset_groups} or datasheet.py tables RUNS OUTPUT"
+USAGE = ("usage: datasheet.py {common_mode|offset_budget|offset_groups}, datasheet.py tables RUNS OUTPUT "
+         "or datasheet.py capacitance NETLIST")
 
 
 def main(arguments):
     try:
         if len(arguments) == 3 and arguments[0] == "tables":
             tables(arguments[1], arguments[2])
+            return 0
+        if len(arguments) == 2 and arguments[0] == "capacitance":
+            for name, value in capacitance_figures(arguments[1]).items():
+                print(f"{name} = {value:.6g}")
             return 0
         if len(arguments) != 1 or arguments[0] not in list(POSTS) + ["offset_groups"]:
             print(USAGE, file=sys.stderr)

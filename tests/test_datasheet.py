@@ -400,3 +400,53 @@ def test_signed_figures_print_no_negative_zero():
 
 def test_markdown_table():
     assert datasheet.markdown_table(["a", "b"], [[1, "x"]]) == "| a | b |\n|---|---|\n| 1 | x |\n"
+
+
+# NODE CAPACITANCE
+
+EXTRACTED = """* core, extracted
+.subckt core vdd vss vin vref vbt n2
+X1 n1 vss cap_cmim l=10u w=10u
+X2 n2 vss cap_cmim l=10u w=10u
+X3 n2 vss cap_cmim l=10u
++ w=10u
+X4 vss vss cap_cmim l=10u w=10u
+X5 xg1_mirror vref xg1_tail vdd sg13_hv_pmos w=7.5u l=10u
+Cw0 n1 n2 10f
+Cw1 n1 vss 0.03p
+Cw2 vss n2 5e-15
+.ends core
+"""
+
+
+def test_node_capacitance_of_a_known_netlist(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(EXTRACTED)
+    mim, wiring = datasheet.node_capacitance(str(path))
+    unit = 100 * 1.5e-15 + 40 * 40e-18
+    assert mim["n1"] == pytest.approx(unit, rel=1e-9)
+    assert mim["n2"] == pytest.approx(2 * unit, rel=1e-9)
+    assert wiring["n1"] == pytest.approx(40e-15, rel=1e-9)     # the coupling counts on both nodes
+    assert wiring["n2"] == pytest.approx(15e-15, rel=1e-9)
+    figures = datasheet.capacitance_figures(str(path))
+    assert figures["c2_c1_drawn"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["c2_c1_with_wiring"] == pytest.approx((2 * unit + 15e-15) / (unit + 40e-15), rel=1e-9)
+
+
+def test_node_capacitance_needs_the_plates(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(EXTRACTED.replace("X1 n1 vss", "X1 vss n1"))
+    with pytest.raises(MeasureError):
+        datasheet.node_capacitance(str(path))
+
+
+def test_node_capacitance_refuses_a_garbled_value(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(EXTRACTED.replace("0.03p", "0.03q"))
+    with pytest.raises(MeasureError):
+        datasheet.node_capacitance(str(path))
+
+
+def test_node_capacitance_needs_its_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.node_capacitance(str(tmp_path / "none.spice"))
