@@ -59,8 +59,10 @@ BANDS = [("G3", "vref", "n1", "n2"), ("GQ", "vref", "n1", "n1"),
 X_COL = {"tail_G1": 116.0, "tail_G2": 117.5, "tail_GQ": 119.0, "tail_G3": 120.5,
          "n1": 123.0, "n2": 125.0, "vss": -2.0, "vref": -4.0}
 X_PORT = -6.5
+X_VDD = 114.0                       # vdd spine (Metal4) down the right side
 Y_TAIL = 101.0
-MX = 7.0                            # x of the mirror row
+MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
+PAIR_WELL = "tail"                  # pair wells' tie, "tail" or "vdd" (XM1 and XM2 bulks must follow)
 
 # CAPACITOR ARRAY: C1 in the centre, C2 around it, the dummy in the top right corner
 for r in range(4):
@@ -119,9 +121,13 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         place("pmosHV", x, yp, w="15u", l="10u", ng="2")
     place("ntap1", -0.3, yp + 9.0, w="112.9u", l="1u")                       # well tie along the row
     rect("NWell", PX_D0 - 1.0, yp - 1.2, PAIR_END + 3.0, yp + 10.7)
-    via(PAIR_END + 1.5, yp + 9.5, "Metal1", "Metal3")
-    vwire("Metal3", PAIR_END + 1.5, yp + 0.9, yp + 9.5)
-    via(PAIR_END + 1.5, yp + 0.9, "Metal2", "Metal3")
+    if PAIR_WELL == "vdd":
+        rect("Metal1", PAIR_END + 1.5, yp + 9.03, X_VDD, yp + 9.97)
+        via(X_VDD, yp + 9.5, "Metal1", "Metal4")
+    else:
+        via(PAIR_END + 1.5, yp + 9.5, "Metal1", "Metal3")
+        vwire("Metal3", PAIR_END + 1.5, yp + 0.9, yp + 9.5)
+        via(PAIR_END + 1.5, yp + 0.9, "Metal2", "Metal3")
     # tail: every outer strip of A and B, both strips of each dummy, and the well tie above the row
     tails = [PX_D0 + 0.15, PX_D0 + 10.53, PX_D1 + 0.15, PX_D1 + 10.53] + \
             [x + d for x in (PX_A1, PX_B1, PX_B2, PX_A2) for d in (0.15, 20.91)]
@@ -133,16 +139,18 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
     # drains: A to the mirror bus, B to the out bus
     for x in (PX_A1, PX_A2):
         via(x + 10.53, yp + 3.75, "Metal1", "Metal2")
-    hwire("Metal2", MX - 1.0, PX_A2 + 10.53, yp + 3.75, 0.6)
+    hwire("Metal2", PX_A1 + 10.53, PX_A2 + 10.53, yp + 3.75, 0.6)
     for x in (PX_B1, PX_B2):
         via(x + 10.53, yp + 6.3, "Metal1", "Metal2")
-    hwire("Metal2", MX + 12.33, PX_B2 + 10.53, yp + 6.3, 0.6)
+    hwire("Metal2", PX_B1 + 10.53, PX_B2 + 10.53, yp + 6.3, 0.6)
     to_column(out, PX_B2 + 10.53, yp + 6.3)
     # gates: A above the row (inp), B below it (inn), dummies above to their own outer strip
     for x in (PX_A1, PX_A2):
         for g in (0.34, 10.72):
             gate_contact(x + g, x + g + 10.0, yp + 8.0, yp + 7.5)
     hwire("Metal1", PX_A1 + 0.34, PX_A2 + 20.72, yp + 8.0)
+    if b == 0:
+        vref_tap = (PX_A2 + 20.46, yp + 8.0)                                # for the hold switches
     for x in (PX_B1, PX_B2):
         for g in (0.34, 10.72):
             gate_contact(x + g, x + g + 10.0, yp - 0.5, yp)
@@ -156,46 +164,55 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         via(x, y, "Metal1", "Metal2")
         to_column(net, x, y)
 
-    # MIRROR: eight single-gate nmosHV, A B B A A B B A, series links in metal. Slots left to right
-    # (left strip, right strip): 3a (mirror, d1), 4a (out, s1), 4b (s1, s2), 3b (d1, d2),
-    # 3c (d2, d3), 4c (s2, s3), 4d (s3, vss), 3d (d3, vss)
-    xs = [MX + k * 12.18 for k in range(8)]
-    for x in xs:
+    # MIRROR: a dummy at each end and eight single-gate nmosHV between, each stack level's diode (3)
+    # and output (4) segments at mirrored slots. Slots left to right (left strip, right strip):
+    # 4d (vss, s3), 3c (d3, d2), 3b (d2, d1), 4a (out, s1), 3a (d1, mirror), 4b (s1, s2),
+    # 4c (s2, s3), 3d (d3, vss)
+    # The drain-end level a carries about half of a saturated stack's threshold sensitivity, so it
+    # takes the centre pair of slots. The sides' weighted centroids then differ by under 0.07 slot.
+    xs = [MX + k * PITCH_M for k in range(1, 9)]
+    dummies = (MX, MX + 9 * PITCH_M)
+    for x in xs + list(dummies):
         place("nmosHV", x, ym, w="0.5u", l="10u", ng="1")
         gate_contact(x + 0.34, x + 10.34, ym - 0.5, ym)
-    hwire("Metal1", MX - 1.3, xs[7] + 10.34, ym - 0.5)                     # gates, on mirror
-    rect("Metal1", xs[0] + 0.07, ym - 0.65, xs[0] + 0.23, ym + 0.5)        # diode connection
-    for k in (1, 3, 5):                                                     # neighbours in series
+    hwire("Metal1", xs[0] + 0.34, xs[7] + 10.34, ym - 0.5)                 # gates, on mirror
+    rect("Metal1", xs[4] + 10.45, ym - 0.65, xs[4] + 10.61, ym + 0.5)      # diode connection
+    for k in (1, 5):                                                        # neighbours in series
         rect("Metal1", xs[k] + 10.45, ym, xs[k + 1] + 0.23, ym + 0.5)
-    for net, k1, k2, yt in (("d1", 0, 3, 1.3), ("d3", 4, 7, 1.3), ("s2", 2, 5, 2.3)):
-        xa, xb = xs[k1] + 10.53, xs[k2] + 0.15
+    for xa, xb, yt in ((xs[2] + 10.53, xs[4] + 0.15, 0.95),                # d1
+                       (xs[3] + 10.53, xs[5] + 0.15, 1.6),                 # s1
+                       (xs[0] + 10.53, xs[6] + 10.53, 2.25),               # s3
+                       (xs[1] + 0.15, xs[7] + 0.15, 2.9)):                 # d3
         for x in (xa, xb):
             rect("Metal1", x - 0.08, ym + 0.4, x + 0.08, ym + yt)
             via(x, ym + yt, "Metal1", "Metal2")
         hwire("Metal2", xa, xb, ym + yt)
-    for x in (xs[6] + 10.53, xs[7] + 10.53):                                # sources to the top tie
-        rect("Metal1", x - 0.08, ym + 0.4, x + 0.08, ym + 4.0)
-    # links up to the pair: out from slot 1, mirror from the gate line
-    xo = xs[1] + 0.15
-    rect("Metal1", xo - 0.08, ym + 0.4, xo + 0.08, ym + 3.0)
-    via(xo, ym + 3.0, "Metal1", "Metal3")
-    vwire("Metal3", xo, ym + 3.0, yp + 6.3)
+    # vss: sources of 4d and 3d and every dummy terminal, strips to the top tie and gates to the bottom one
+    for x in [xs[0] + 0.15, xs[7] + 10.53] + [x + d for x in dummies for d in (0.15, 10.53)]:
+        rect("Metal1", x - 0.08, ym + 0.4, x + 0.08, ym + 4.5)
+    for x in dummies:
+        vwire("Metal1", x + 5.34, ym - 1.3, ym - 0.5, 0.3)
+    # links up to the pair, each on the pair drain it meets: out from 4a, mirror from the gate line
+    xo = xs[3] + 0.15
+    rect("Metal1", xo - 0.08, ym + 0.4, xo + 0.08, ym + 3.55)
+    via(xo, ym + 3.55, "Metal1", "Metal3")
+    vwire("Metal3", xo, ym + 3.55, yp + 6.3, 0.3)
     via(xo, yp + 6.3, "Metal2", "Metal3")
-    xl = MX - 1.0
+    xl = PX_A1 + 10.53
     via(xl, ym - 0.5, "Metal1", "Metal3")
-    vwire("Metal3", xl, ym - 0.5, yp + 3.75)
+    vwire("Metal3", xl, ym - 0.5, yp + 3.75, 0.3)
     via(xl, yp + 3.75, "Metal2", "Metal3")
     # substrate ties on both sides, to vss
-    for yt in (ym - 2.2, ym + 3.6):
-        place("ptap1", -2.6, yt, w="106.1u", l="1u")
+    for yt in (ym - 2.2, ym + 4.1):
+        place("ptap1", -2.6, yt, w="115.6u", l="1u")
         via(X_COL["vss"], yt + 0.5, "Metal1", "Metal3")
     lo, hi = col_top.get("vss", (ym, ym))
-    col_top["vss"] = (min(lo, ym + 4.1), max(hi, ym + 4.1))
+    col_top["vss"] = (min(lo, ym + 4.6), max(hi, ym + 4.6))
 
-# TAIL ARRAY: G1 G2 GQ G3 G3 GQ G2 G1 in one n-well at vdd
-XT = 25.0
+# TAIL ARRAY: G1 G2 GQ G3 G3 GQ G2 G1 between two dummies on vdd, in one n-well at vdd
+XT, PITCH_T = 25.0, 7.68
 order = ["G1", "G2", "GQ", "G3", "G3", "GQ", "G2", "G1"]
-xt = [XT + k * 7.68 for k in range(8)]
+xt = [XT + k * PITCH_T for k in range(8)]
 track = {"G1": 2.0, "G2": 3.0, "GQ": 4.0, "G3": 5.0}
 for x, cell in zip(xt, order):
     place("pmosHV", x, Y_TAIL, w="6u", l="6u", ng="1")
@@ -203,11 +220,20 @@ for x, cell in zip(xt, order):
     via(x + 0.15, Y_TAIL + 0.8, "Metal1", "Metal2")
     via(x + 6.53, Y_TAIL + track[cell], "Metal1", "Metal2")
     rect("Metal1", x + 0.07, Y_TAIL - 1.2, x + 0.23, Y_TAIL + 0.5)         # source down to the well tie
-xn = xt[7] + 6.68
-place("ntap1", XT - 0.3, Y_TAIL - 2.0, w=f"{xn + 0.3 - XT + 0.3:.2f}u", l="1u")
-rect("NWell", XT - 1.0, Y_TAIL - 2.7, xn + 1.0, Y_TAIL + 7.2)
-hwire("Metal2", X_PORT, xn, Y_TAIL + 0.8, 0.6)
+# dummies: both strips down to the well tie, the gate over to the outer strip
+for x, outer in ((XT - PITCH_T, 0.15), (XT + 8 * PITCH_T, 6.53)):
+    place("pmosHV", x, Y_TAIL, w="6u", l="6u", ng="1")
+    gate_contact(x + 0.34, x + 6.34, Y_TAIL + 6.5, Y_TAIL + 6.0)
+    for d in (0.15, 6.53):
+        rect("Metal1", x + d - 0.08, Y_TAIL - 1.2, x + d + 0.08, Y_TAIL + 0.5)
+    rect("Metal1", x + outer - 0.08, Y_TAIL + 5.9, x + outer + 0.08, Y_TAIL + 6.65)
+    rect("Metal1", x + outer, Y_TAIL + 6.35, x + 3.34, Y_TAIL + 6.65)
+xw0, xw1 = XT - PITCH_T, XT + 8 * PITCH_T + 6.68
+place("ntap1", xw0 - 0.3, Y_TAIL - 2.0, w=f"{xw1 - xw0 + 0.6:.2f}u", l="1u")
+rect("NWell", xw0 - 1.0, Y_TAIL - 2.7, xw1 + 1.0, Y_TAIL + 7.2)
+hwire("Metal2", X_PORT, X_VDD, Y_TAIL + 0.8, 0.6)
 label("Metal2", X_PORT + 0.3, Y_TAIL + 0.8, "vdd")
+via(X_VDD, Y_TAIL + 0.8, "Metal2", "Metal4")
 hwire("Metal1", XT + 0.34, xt[7] + 6.34, Y_TAIL + 6.5)
 via(XT + 0.6, Y_TAIL + 6.5, "Metal1", "Metal2")
 hwire("Metal2", X_PORT, XT + 0.6, Y_TAIL + 6.5)
@@ -218,6 +244,49 @@ for cell, yt in track.items():
     via(X_COL["tail_" + cell], Y_TAIL + yt, "Metal2", "Metal3")
     lo, hi = col_top["tail_" + cell]
     col_top["tail_" + cell] = (lo, Y_TAIL + yt)
+
+# POWER-DOWN HOLD: n1 and n2 to vref, under their columns right of band 0
+# Both transmission gates share one 2-finger NMOS and one 2-finger PMOS, strips n1, vref, n2 from the left.
+XS = X_COL["n1"] - 0.15
+YN, YP = 6.15, 8.3                  # NMOS and PMOS Activ bottoms
+X_PIN, X_HOLD_VREF = 118.0, 115.0
+place("nmosHV", XS, YN, w="0.6u", l="0.45u", ng="2")
+place("pmosHV", XS, YP, w="0.6u", l="0.4u", ng="2")
+place("ptap1", 119.5, YN - 0.35, w="2.5u", l="1u")
+rect("Metal1", 112.8, YN - 0.05, 120.5, YN + 0.35)                         # to the band 0 bottom tie
+place("ntap1", 121.0, 9.8, w="3.7u", l="1u")
+rect("NWell", 120.3, YP - 0.62, XS + 2.56, 11.5)
+rect("ThickGateOx", 119.2, 4.8, 125.6, 12.0)
+# gates: pd below the NMOS, pdb above the PMOS
+rect("GatPoly", XS + 0.34, YN - 0.85, XS + 1.62, YN - 0.18)
+place("via_stack", XS + 0.98, YN - 0.7, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+hwire("Metal1", X_PIN, XS + 0.98, YN - 0.7, 0.2)
+via(X_PIN, YN - 0.7, "Metal1", "Metal2")
+label("Metal2", X_PIN, YN - 0.7, "pd")
+rect("GatPoly", XS + 0.34, YP + 0.48, XS + 1.52, YP + 1.0)
+place("via_stack", XS + 0.93, YP + 0.85, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+hwire("Metal1", X_PIN, XS + 0.93, YP + 0.85, 0.2)
+via(X_PIN, YP + 0.85, "Metal1", "Metal2")
+label("Metal2", X_PIN, YP + 0.85, "pdb")
+# strips: n1 and n2 straight onto their columns
+rect("Metal1", XS + 0.07, YN + 0.3, XS + 0.23, YP)
+via(X_COL["n1"], YN + 0.75, "Metal1", "Metal3")
+rect("Metal1", XS + 1.63, YN + 0.3, XS + 1.89, YP)
+rect("Metal1", XS + 1.63, YN + 0.5, X_COL["n2"], YN + 1.0)
+via(X_COL["n2"], YN + 0.75, "Metal1", "Metal3")
+# vref from the end of band 0's A gate line
+rect("Metal1", XS + 0.85, YN + 0.3, XS + 1.06, YP)
+via(XS + 0.95, YP - 0.6, "Metal1", "Metal2")
+hwire("Metal2", X_HOLD_VREF, XS + 0.95, YP - 0.6)
+via(X_HOLD_VREF, YP - 0.6, "Metal2", "Metal3")
+vwire("Metal3", X_HOLD_VREF, YP - 0.6, vref_tap[1])
+via(X_HOLD_VREF, vref_tap[1], "Metal2", "Metal3")
+hwire("Metal2", vref_tap[0], X_HOLD_VREF, vref_tap[1])
+via(*vref_tap, "Metal1", "Metal2")
+# vdd down the spine to the well tie
+vwire("Metal4", X_VDD, 10.3, Y_TAIL + 0.8)
+hwire("Metal4", X_VDD, 121.5, 10.3, 0.4)
+via(121.5, 10.3, "Metal1", "Metal4")
 
 # COLUMNS (Metal3)
 col_top["n1"] = (2.5, col_top["n1"][1])
