@@ -62,7 +62,6 @@ X_PORT = -6.5
 X_VDD = 114.0                       # vdd spine (Metal4) down the right side
 Y_TAIL = 101.0
 MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
-PAIR_WELL = "tail"                  # pair wells' tie, "tail" or "vdd" (XM1 and XM2 bulks must follow)
 
 # CAPACITOR ARRAY: C1 in the centre, C2 around it, the dummy in the top right corner
 for r in range(4):
@@ -121,14 +120,10 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         place("pmosHV", x, yp, w="15u", l="10u", ng="2")
     place("ntap1", -0.3, yp + 9.0, w="112.9u", l="1u")                       # well tie along the row
     rect("NWell", PX_D0 - 1.0, yp - 1.2, PAIR_END + 3.0, yp + 10.7)
-    if PAIR_WELL == "vdd":
-        rect("Metal1", PAIR_END + 1.5, yp + 9.03, X_VDD, yp + 9.97)
-        via(X_VDD, yp + 9.5, "Metal1", "Metal4")
-    else:
-        via(PAIR_END + 1.5, yp + 9.5, "Metal1", "Metal3")
-        vwire("Metal3", PAIR_END + 1.5, yp + 0.9, yp + 9.5)
-        via(PAIR_END + 1.5, yp + 0.9, "Metal2", "Metal3")
-    # tail: every outer strip of A and B, both strips of each dummy, and the well tie above the row
+    # the well goes to vdd for the body effect, which widens the input range at hot
+    rect("Metal1", PAIR_END + 1.5, yp + 9.03, X_VDD, yp + 9.97)
+    via(X_VDD, yp + 9.5, "Metal1", "Metal4")
+    # tail: every outer strip of A and B and both strips of each dummy
     tails = [PX_D0 + 0.15, PX_D0 + 10.53, PX_D1 + 0.15, PX_D1 + 10.53] + \
             [x + d for x in (PX_A1, PX_B1, PX_B2, PX_A2) for d in (0.15, 20.91)]
     for x in tails:
