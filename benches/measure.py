@@ -394,46 +394,30 @@ RANGE_CENTRE_V = 1.65
 RANGE_TOLERANCE_V = 1e-3
 
 
-def window_edges(vin, error, centre=RANGE_CENTRE_V, tolerance=RANGE_TOLERANCE_V):
-    """Ends of the input interval around centre in which error stays within tolerance of its value at centre."""
-    order = np.argsort(vin)
-    vin, error = np.asarray(vin, float)[order], np.asarray(error, float)[order]
-    if not vin[0] < centre < vin[-1]:
-        raise MeasureError(f"the sweep {vin[0]:g} to {vin[-1]:g} V does not hold {centre:g} V")
-    reference = float(np.interp(centre, vin, error))
-    above = vin > centre
-    edges = []
-    for inputs, errors in ((vin[above], error[above]), (vin[~above][::-1], error[~above][::-1])):
-        # walk away from the centre; the excess is the deviation beyond tolerance
-        previous_input, previous_excess = centre, -tolerance
-        for value, excess in zip(inputs, np.abs(errors - reference) - tolerance):
-            if excess > 0:
-                share = -previous_excess / (excess - previous_excess)
-                edges.append(float(previous_input + share * (value - previous_input)))
-                break
-            previous_input, previous_excess = value, excess
-        else:
-            raise MeasureError(f"the window reaches the end of the sweep at {inputs[-1]:g} V")
-    high, low = edges
-    return low, high
+def window_edge(vin, error, centre=RANGE_CENTRE_V, tolerance=RANGE_TOLERANCE_V):
+    """Input at which error, swept outward from centre, first leaves tolerance of its value at centre."""
+    vin, error = np.asarray(vin, float), np.asarray(error, float)
+    if len(vin) < 2 or abs(vin[0] - centre) > 1e-6:
+        raise MeasureError(f"the sweep starts at {vin[0]:g} V, not at {centre:g} V")
+    excess = np.abs(error - error[0]) - tolerance
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"the window reaches the end of the sweep at {vin[-1]:g} V")
+    index = outside[0]
+    share = -excess[index - 1] / (excess[index] - excess[index - 1])
+    return float(vin[index - 1] + share * (vin[index] - vin[index - 1]))
 
 
 def input_range(folder):
-    lows, highs, sweeps = [], [], []
-    for name in ("range_up", "range_down"):
+    edges = {}
+    for name, direction in (("range_up", 1), ("range_down", -1)):
         path = os.path.join(folder, name)
         table = read_table(path)
         vin = column(table, "v(vin)", path)
-        error = column(table, "v(vout)", path) - vin
-        low, high = window_edges(vin, error)
-        lows.append(low)
-        highs.append(high)
-        sweeps.append((vin, error))
-    # the largest gap between the two directions, where a second operating point would show
-    (up_vin, up_error), (down_vin, down_error) = sweeps
-    order = np.argsort(down_vin)
-    gap = np.abs(up_error - np.interp(up_vin, down_vin[order], down_error[order]))
-    return {"range_low_v": max(lows), "range_high_v": min(highs), "range_gap_mv": float(np.max(gap)) * 1e3}
+        if np.any(direction * np.diff(vin) <= 0):
+            raise MeasureError(f"{path} does not sweep {'up' if direction > 0 else 'down'}")
+        edges[name] = window_edge(vin, column(table, "v(vout)", path) - vin)
+    return {"range_low_v": edges["range_down"], "range_high_v": edges["range_up"]}
 
 
 BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}

@@ -18,16 +18,16 @@ set wr_vecnames
 
 .include trim_search.ctl
 
-* SWEEPS UP AND DOWN
-* Each point starts from the last one, so a second operating point would show as a gap
-* between the two directions.
+* SWEEPS UP AND DOWN FROM THE CENTRE
+* Each sweep starts from the operating point at 1.65 V and follows the input outward, as a
+* bridge's level drifts. An operating point solved cold at a far end can fail to converge.
 alterparam code = $best_code
 reset
 echo "code = $best_code"
-dc Vsig 1.2 2.1 2m
+dc Vsig 1.65 2.2 2m
 wrdata range_up v(vout) v(vin)
 destroy all
-dc Vsig 2.1 1.2 -2m
+dc Vsig 1.65 1.1 -2m
 wrdata range_down v(vout) v(vin)
 .endc
 .end

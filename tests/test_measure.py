@@ -434,58 +434,51 @@ def range_error(vin, low, high, slope=0.1, offset=2e-3):
     return offset - slope * np.maximum(low - vin, 0.0) + slope * np.maximum(vin - high, 0.0)
 
 
-def write_range_folder(folder, up, down):
-    for name, (low, high) in (("range_up", up), ("range_down", down)):
-        vin = np.arange(1.2, 2.1 + 1e-9, 0.002)
-        if name == "range_down":
-            vin = vin[::-1]
+UP = np.arange(1.65, 2.2 + 1e-9, 0.002)
+DOWN = np.arange(1.65, 1.1 - 1e-9, -0.002)
+
+
+def write_range_folder(folder, low, high, up=UP, down=DOWN):
+    for name, vin in (("range_up", up), ("range_down", down)):
         write_table(folder / name, ["v(v-sweep)", "v(vout)", "v(vin)"],
                     [[v, v + e, v] for v, e in zip(vin, range_error(vin, low, high))])
 
 
-def test_window_of_a_known_error():
-    vin = np.arange(1.2, 2.1 + 1e-9, 0.002)
-    low, high = measure.window_edges(vin, range_error(vin, 1.5, 1.8))
-    assert low == pytest.approx(1.49, abs=2e-4)     # 1 mV at a slope of 0.1 is 10 mV past the knee
-    assert high == pytest.approx(1.81, abs=2e-4)
+def test_edges_of_a_known_error():
+    assert measure.window_edge(UP, range_error(UP, 1.5, 1.8)) == pytest.approx(1.81, abs=2e-4)
+    assert measure.window_edge(DOWN, range_error(DOWN, 1.5, 1.8)) == pytest.approx(1.49, abs=2e-4)
 
 
-def test_window_of_a_falling_or_rising_error_alike():
-    vin = np.arange(1.2, 2.1 + 1e-9, 0.002)
-    low, high = measure.window_edges(vin, -range_error(vin, 1.45, 1.75, slope=0.5))
-    assert low == pytest.approx(1.448, abs=2e-4)
-    assert high == pytest.approx(1.752, abs=2e-4)
+def test_edges_of_a_falling_or_rising_error_alike():
+    assert measure.window_edge(UP, -range_error(UP, 1.45, 1.75, slope=0.5)) == pytest.approx(1.752, abs=2e-4)
+    assert measure.window_edge(DOWN, -range_error(DOWN, 1.45, 1.75, slope=0.5)) == pytest.approx(1.448, abs=2e-4)
 
 
-def test_window_of_a_descending_sweep():
-    vin = np.arange(2.1, 1.2 - 1e-9, -0.002)
-    low, high = measure.window_edges(vin, range_error(vin, 1.55, 1.7))
-    assert (low, high) == (pytest.approx(1.54, abs=2e-4), pytest.approx(1.71, abs=2e-4))
-
-
-@pytest.mark.parametrize("up, down", [((1.5, 1.75), (1.55, 1.8)), ((1.55, 1.8), (1.5, 1.75))])
-def test_range_takes_the_narrower_end_of_each_direction(tmp_path, up, down):
-    write_range_folder(tmp_path, up, down)
+def test_range_takes_each_end_from_its_own_sweep(tmp_path):
+    write_range_folder(tmp_path, 1.55, 1.7)
     figures = measure.input_range(str(tmp_path))
     assert figures["range_low_v"] == pytest.approx(1.54, abs=2e-4)
-    assert figures["range_high_v"] == pytest.approx(1.76, abs=2e-4)
-    assert figures["range_gap_mv"] == pytest.approx(5.0, abs=0.3)
+    assert figures["range_high_v"] == pytest.approx(1.71, abs=2e-4)
+
+
+def test_range_refuses_swapped_sweeps(tmp_path):
+    write_range_folder(tmp_path, 1.55, 1.7, up=DOWN, down=UP)
+    with pytest.raises(measure.MeasureError):
+        measure.input_range(str(tmp_path))
 
 
 def test_window_that_reaches_the_sweep_end_fails():
-    vin = np.arange(1.2, 2.1 + 1e-9, 0.002)
     with pytest.raises(measure.MeasureError):
-        measure.window_edges(vin, range_error(vin, 1.1, 1.8))
+        measure.window_edge(DOWN, range_error(DOWN, 1.0, 1.8))
 
 
-def test_sweep_without_the_centre_fails():
-    vin = np.arange(1.7, 2.1 + 1e-9, 0.002)
+def test_sweep_that_misses_the_centre_fails():
     with pytest.raises(measure.MeasureError):
-        measure.window_edges(vin, np.zeros(len(vin)))
+        measure.window_edge(UP[5:], range_error(UP[5:], 1.5, 1.8))
 
 
 def test_range_with_a_missing_direction_fails(tmp_path):
-    write_range_folder(tmp_path, (1.5, 1.8), (1.5, 1.8))
+    write_range_folder(tmp_path, 1.5, 1.8)
     (tmp_path / "range_down").unlink()
     with pytest.raises(measure.MeasureError):
         measure.input_range(str(tmp_path))
