@@ -386,8 +386,11 @@ def noise(folder):
 def psrr(folder):
     path = os.path.join(folder, "psrr.txt")
     table = read_table(path)
-    ripple = np.abs(column(table, "v(vout)", path)) / np.abs(column(table, "v(vsupply)", path))
-    return {"psrr_db": -log_interpolate(table["scale"], to_db(ripple), 1e3)}
+    ripple = to_db(np.abs(column(table, "v(vout)", path)) / np.abs(column(table, "v(vsupply)", path)))
+    return {
+        "psrr_db": -log_interpolate(table["scale"], ripple, 1e3),
+        "psrr_1mhz_db": -log_interpolate(table["scale"], ripple, 1e6),
+    }
 
 
 BENCHES = {"core": core, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}

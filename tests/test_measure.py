@@ -382,6 +382,45 @@ def test_psrr_at_one_kilohertz(tmp_path):
     assert measure.psrr(str(tmp_path))["psrr_db"] == pytest.approx(40.0, abs=0.01)
 
 
+def write_psrr_folder(folder, frequency, ripple, supply=None):
+    supply = np.ones(len(frequency)) if supply is None else supply
+    write_table(folder / "psrr.txt", ["frequency", "v(vout)", "v(vout)", "v(vsupply)", "v(vsupply)"],
+                np.column_stack([frequency] + complex_columns(ripple, supply)))
+
+
+def test_psrr_at_one_megahertz(tmp_path):
+    frequency = np.logspace(1, 7, 121)
+    # 100 dB flat, then rising 20 dB a decade from 10 kHz: 60 dB at 1 MHz
+    ripple = 1e-5 * (1 + 1j * frequency / 1e4)
+    write_psrr_folder(tmp_path, frequency, ripple)
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_db"] == pytest.approx(99.96, abs=0.01)
+    assert figures["psrr_1mhz_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_is_relative_to_the_supply_ripple(tmp_path):
+    frequency = np.logspace(1, 7, 121)
+    write_psrr_folder(tmp_path, frequency, 0.01 * np.ones(len(frequency)), 0.5 * np.ones(len(frequency)))
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_db"] == pytest.approx(33.98, abs=0.01)
+    assert figures["psrr_1mhz_db"] == pytest.approx(33.98, abs=0.01)
+
+
+def test_psrr_sweep_short_of_one_megahertz_fails(tmp_path):
+    frequency = np.logspace(1, 5.9, 99)
+    write_psrr_folder(tmp_path, frequency, 0.01 * np.ones(len(frequency)))
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+
+
+def test_psrr_without_the_supply_column_fails(tmp_path):
+    frequency = np.logspace(1, 7, 121)
+    write_table(tmp_path / "psrr.txt", ["frequency", "v(vout)", "v(vout)"],
+                np.column_stack([frequency] + complex_columns(0.01 * np.ones(len(frequency)))))
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+
+
 def test_main_reports_a_missing_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["dc"]) == 1
