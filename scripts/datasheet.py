@@ -302,7 +302,8 @@ def device_group(block, tokens):
 def switch_off_mismatch(text, keep):
     """The netlist with mm_ok=0 on every MOS device outside the group keep, and the devices of each group.
 
-    keep = "all" leaves every draw. Resistors and capacitors keep theirs, because they carry no DC current.
+    keep = "all" leaves every draw. An rppd of the bias or the buffer draws with its block; capacitors
+    and the core's resistors keep theirs, because they carry no DC current.
     """
     lines, counts, block, control = [], {}, None, False
     for line in logical_lines(text):
@@ -323,6 +324,10 @@ def switch_off_mismatch(text, keep):
             group = device_group(block, tokens)
             if group is not None:
                 counts[group] = counts.get(group, 0) + 1
+            elif instance_model(tokens) == "rppd" and block in ("bias", "buffer"):
+                # a resistor that carries current (the buffer's degeneration) draws with its block
+                group = block
+            if group is not None:
                 if any(token.startswith("mm_ok") for token in tokens):
                     raise MeasureError(f"{tokens[0]} already sets mm_ok")
                 if keep != "all" and group != keep:

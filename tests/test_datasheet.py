@@ -308,7 +308,7 @@ def test_all_keeps_every_draw():
 def test_pairs_alone_keep_their_draws():
     text, _ = datasheet.switch_off_mismatch(netlist(), "pairs")
     assert switched(text) == {"bias.XMR", "bias.XMPT", "core.X2", "core.X3", "core.X4", "transconductor.XMT",
-                              "transconductor.XM3", "transconductor.XM4", "buffer.XM1"}
+                              "transconductor.XM3", "transconductor.XM4", "buffer.XM1", "buffer.XRZ1"}
 
 
 def test_tails_alone_keep_their_draws():
@@ -323,6 +323,14 @@ def test_passives_and_control_lines_are_left_alone():
     assert "XCadc vadc 0 cap_cmim w=36.5u l=36.5u\n" in text
     assert "\nxtest\n" in text
     assert "core.X5" not in switched(text) and "buffer.XRZ1" not in switched(text)
+
+
+def test_buffer_resistors_draw_with_the_buffer():
+    kept, _ = datasheet.switch_off_mismatch(netlist(), "buffer")
+    other, counts = datasheet.switch_off_mismatch(netlist(), "pairs")
+    assert "buffer.XRZ1" not in switched(kept)
+    assert "buffer.XRZ1" in switched(other)
+    assert counts["buffer"] == 1      # the count stays one of MOS devices
 
 
 def test_bench_devices_form_their_own_group():
