@@ -18,9 +18,9 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(name, x, y, **params):
+def place(name, x, y, rotation=db.DTrans.R0, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * rotation))
 
 
 def via(x, y, lo, hi):
@@ -52,7 +52,8 @@ def label(layer, x, y, text):
     top.shapes(layers[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array on top.
+# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array and the
+# well filter on top.
 PITCH_C = 29.2                      # 24.2 um units, 5 um apart (room for a TopMetal1 wire between plates)
 BANDS = [("G3", "vref", "n1", "n2"), ("GQ", "vref", "n1", "n1"),
          ("G2", "n2", "vref", "n1"), ("G1", "vref", "vin", "n1")]   # bottom to top: cell, inp, inn, out
@@ -60,6 +61,7 @@ X_COL = {"tail_G1": 116.0, "tail_G2": 117.5, "tail_GQ": 119.0, "tail_G3": 120.5,
          "n1": 123.0, "n2": 125.0, "vss": -2.0, "vref": -4.0}
 X_PORT = -6.5
 X_VDD = 114.0                       # vdd spine (Metal4) down the right side
+X_WELL = -1.0                       # well spine (Metal4) down the left side
 Y_TAIL = 101.0
 MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
 
@@ -120,9 +122,9 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         place("pmosHV", x, yp, w="15u", l="10u", ng="2")
     place("ntap1", -0.3, yp + 9.0, w="112.9u", l="1u")                       # well tie along the row
     rect("NWell", PX_D0 - 1.0, yp - 1.2, PAIR_END + 3.0, yp + 10.7)
-    # the well goes to vdd for the body effect, which widens the input range at hot
-    rect("Metal1", PAIR_END + 1.5, yp + 9.03, X_VDD, yp + 9.97)
-    via(X_VDD, yp + 9.5, "Metal1", "Metal4")
+    # well tie to the filtered supply on the left, away from the n1 and n2 columns
+    rect("Metal1", X_WELL, yp + 9.03, 0.5, yp + 9.97)
+    via(X_WELL, yp + 9.5, "Metal1", "Metal4")
     # tail: every outer strip of A and B and both strips of each dummy
     tails = [PX_D0 + 0.15, PX_D0 + 10.53, PX_D1 + 0.15, PX_D1 + 10.53] + \
             [x + d for x in (PX_A1, PX_B1, PX_B2, PX_A2) for d in (0.15, 20.91)]
@@ -282,6 +284,30 @@ via(*vref_tap, "Metal1", "Metal2")
 vwire("Metal4", X_VDD, 10.3, Y_TAIL + 0.8)
 hwire("Metal4", X_VDD, 121.5, 10.3, 0.4)
 via(121.5, 10.3, "Metal1", "Metal4")
+
+# PAIR WELL FILTER
+# The rppd lies above the tail array with both ends on the left, the well end on top. Its MIM sits
+# over that end and band G1's left dummy, where no n1, n2 or vin wiring runs. Any capacitance from
+# the well wiring to n1 or n2 would carry the supply past the filter.
+XR, YR = 0.0, 120.9
+place("rppd", XR, YR, rotation=db.DTrans.R270, w="0.5u", l="120u", b="15")
+# well end down the spine
+rect("Metal1", X_WELL - 0.25, YR - 0.47, XR - 0.13, YR - 0.03)
+via(X_WELL, YR - 0.25, "Metal1", "Metal4")
+vwire("Metal4", X_WELL, 25.0, YR - 0.25)
+# vdd end down to the vdd line
+x_supply = -2.8
+rect("Metal1", x_supply - 0.25, YR - 10.67, XR - 0.13, YR - 10.23)
+via(x_supply, YR - 10.45, "Metal1", "Metal3")
+vwire("Metal3", x_supply, Y_TAIL + 0.8, YR - 10.45)
+via(x_supply, Y_TAIL + 0.8, "Metal2", "Metal3")
+# top plate to the spine, bottom plate (over the resistor and spine) to the vss column
+XM, YM = -5.9, YR + 0.2 - 32.2
+place("cmim", XM, YM, w="31.6u", l="31.6u")
+rect("TopMetal1", X_WELL - 0.82, YM - 2.3, X_WELL + 0.82, YM + 0.6)
+via(X_WELL, YM - 1.5, "Metal4", "TopMetal1")
+via(X_COL["vss"], YM + 0.6, "Metal3", "Metal5")
+col_top["vss"] = (col_top["vss"][0], YM + 0.6)
 
 # COLUMNS (Metal3)
 col_top["n1"] = (2.5, col_top["n1"][1])
