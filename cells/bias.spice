@@ -26,44 +26,44 @@ XMCB vbb cascode copy vss sg13_hv_nmos w=12u l=2u ng=12
 XMPB vbb vbb vdd vdd sg13_hv_pmos w=4u l=2u ; buffer unit device
 
 * TRIM DAC FIXED PART
-XMF1 fixed mirror vss vss sg13_hv_nmos w=1u l=10u ; Iu about iref/12, tune Iu with this width on all 23 units
-XMF2 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF3 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF4 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF5 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF6 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF7 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
-XMF8 fixed mirror vss vss sg13_hv_nmos w=1u l=10u
+XMF1 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u ; Iu about 0.094 uA (1.13 iref/12), tune Iu with this width on all 23 units
+XMF2 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF3 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF4 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF5 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF6 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF7 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMF8 fixed mirror vss vss sg13_hv_nmos w=1.13u l=10u
 XMCF vbt cascode fixed vss sg13_hv_nmos w=8u l=2u ng=8 ; one cascode finger per unit keeps Vds equal to the input
 
 * TRIM BIT 0
-XMU0 drain0 mirror vss vss sg13_hv_nmos w=1u l=10u
+XMU0 drain0 mirror vss vss sg13_hv_nmos w=1.13u l=10u
 XMS0 drain0 trim0 switch0 vss sg13_hv_nmos w=1u l=0.45u ; sits under the cascode, so its drop hardly matters
 XMC0 vbt cascode switch0 vss sg13_hv_nmos w=1u l=2u
 
 * TRIM BIT 1
-XMU1A drain1 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU1B drain1 mirror vss vss sg13_hv_nmos w=1u l=10u
+XMU1A drain1 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU1B drain1 mirror vss vss sg13_hv_nmos w=1.13u l=10u
 XMS1 drain1 trim1 switch1 vss sg13_hv_nmos w=1u l=0.45u
 XMC1 vbt cascode switch1 vss sg13_hv_nmos w=2u l=2u ng=2
 
 * TRIM BIT 2
-XMU2A drain2 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU2B drain2 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU2C drain2 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU2D drain2 mirror vss vss sg13_hv_nmos w=1u l=10u
+XMU2A drain2 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU2B drain2 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU2C drain2 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU2D drain2 mirror vss vss sg13_hv_nmos w=1.13u l=10u
 XMS2 drain2 trim2 switch2 vss sg13_hv_nmos w=2u l=0.45u
 XMC2 vbt cascode switch2 vss sg13_hv_nmos w=4u l=2u ng=4
 
 * TRIM BIT 3
-XMU3A drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3B drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3C drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3D drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3E drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3F drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3G drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
-XMU3H drain3 mirror vss vss sg13_hv_nmos w=1u l=10u
+XMU3A drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3B drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3C drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3D drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3E drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3F drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3G drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
+XMU3H drain3 mirror vss vss sg13_hv_nmos w=1.13u l=10u
 XMS3 drain3 trim3 switch3 vss sg13_hv_nmos w=4u l=0.45u
 XMC3 vbt cascode switch3 vss sg13_hv_nmos w=8u l=2u ng=8
 

@@ -25,13 +25,14 @@ XRW vdd well vss rppd w=0.5u l=120u b=15 ; about 1 MOhm, leakage drops only micr
 XCW well vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, corner near 60 kHz with the wells' own capacitance
 
 * C1 FOUR UNITS
-* C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole.
+* C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole and from the
+* pairs' gate capacitance to the filtered well, which loads n1 through GQ and G3.
 XC1a n1 vss cap_cmim w=24.2u l=24.2u ; 0.88 pF unit, sets 200 kHz at typical and nominal code
 XC1b n1 vss cap_cmim w=24.2u l=24.2u
 XC1c n1 vss cap_cmim w=24.2u l=24.2u
 XC1d n1 vss cap_cmim w=24.2u l=24.2u
 
-* C2 ELEVEN UNITS
+* C2 TWELVE UNITS
 XC2a n2 vss cap_cmim w=24.2u l=24.2u
 XC2b n2 vss cap_cmim w=24.2u l=24.2u
 XC2c n2 vss cap_cmim w=24.2u l=24.2u
@@ -43,5 +44,6 @@ XC2h n2 vss cap_cmim w=24.2u l=24.2u
 XC2i n2 vss cap_cmim w=24.2u l=24.2u
 XC2j n2 vss cap_cmim w=24.2u l=24.2u
 XC2k n2 vss cap_cmim w=24.2u l=24.2u
+XC2l n2 vss cap_cmim w=24.2u l=24.2u
 
 .ends core

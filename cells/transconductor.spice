@@ -15,15 +15,15 @@ XM1 mirror inp tail well sg13_hv_pmos w=30u ng=4 l=10u ; 300 um2 for offset sigm
 XM2 out inn tail well sg13_hv_pmos w=30u ng=4 l=10u ; matches XM1, four fingers a side for AABBBBAA
 
 * MIRROR LOAD
-* Four 0.5u x 10u segments put the diode node at 1.65 V at typical and nominal code.
+* Four 0.57u x 10u segments put the diode node at 1.65 V at typical and nominal code.
 * The output then rests at the diode voltage and the cell has no systematic offset.
-XM3a mirror mirror diode1 vss sg13_hv_nmos w=0.5u l=10u ; 40 um in all for rds, pole near 2 MHz
-XM3b diode1 mirror diode2 vss sg13_hv_nmos w=0.5u l=10u
-XM3c diode2 mirror diode3 vss sg13_hv_nmos w=0.5u l=10u
-XM3d diode3 mirror vss vss sg13_hv_nmos w=0.5u l=10u
-XM4a out mirror sink1 vss sg13_hv_nmos w=0.5u l=10u ; matches the diode stack
-XM4b sink1 mirror sink2 vss sg13_hv_nmos w=0.5u l=10u
-XM4c sink2 mirror sink3 vss sg13_hv_nmos w=0.5u l=10u
-XM4d sink3 mirror vss vss sg13_hv_nmos w=0.5u l=10u
+XM3a mirror mirror diode1 vss sg13_hv_nmos w=0.57u l=10u ; 40 um in all for rds, pole near 2 MHz
+XM3b diode1 mirror diode2 vss sg13_hv_nmos w=0.57u l=10u
+XM3c diode2 mirror diode3 vss sg13_hv_nmos w=0.57u l=10u
+XM3d diode3 mirror vss vss sg13_hv_nmos w=0.57u l=10u
+XM4a out mirror sink1 vss sg13_hv_nmos w=0.57u l=10u ; matches the diode stack
+XM4b sink1 mirror sink2 vss sg13_hv_nmos w=0.57u l=10u
+XM4c sink2 mirror sink3 vss sg13_hv_nmos w=0.57u l=10u
+XM4d sink3 mirror vss vss sg13_hv_nmos w=0.57u l=10u
 
 .ends transconductor

@@ -65,17 +65,14 @@ X_WELL = -1.0                       # well spine (Metal4) down the left side
 Y_TAIL = 101.0
 MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
 
-# CAPACITOR ARRAY: C1 in the centre, C2 around it, the dummy in the top right corner
+# CAPACITOR ARRAY: C1's four units in the centre, C2's twelve around them
 for r in range(4):
     for c in range(4):
         place("cmim", c * PITCH_C, -r * PITCH_C - 24.2, w="24.2u", l="24.2u")
 rect("Metal5", -3.0, -3 * PITCH_C - 24.8, 3 * PITCH_C + 24.8, 0.6)       # bottom plates, one vss sheet
-rect("Metal5", 3 * PITCH_C + 24.8, -24.8, 115.5, 0.6)
-rect("TopMetal1", 3 * PITCH_C + 23.0, -14.0, 115.0, -10.2)                 # dummy top plate to vss
-via(114.0, -12.1, "Metal5", "TopMetal1")
 for r, c, dr, dc in [(1, 1, 0, 1), (2, 1, 0, 1), (1, 1, 1, 0), (1, 2, 1, 0),                # C1 plates
                      (0, 0, 0, 1), (0, 1, 0, 1), (0, 0, 1, 0), (1, 0, 1, 0), (2, 0, 1, 0),  # C2 ring
-                     (3, 0, 0, 1), (3, 1, 0, 1), (3, 2, 0, 1), (2, 3, 1, 0), (1, 3, 1, 0)]:
+                     (3, 0, 0, 1), (3, 1, 0, 1), (3, 2, 0, 1), (2, 3, 1, 0), (1, 3, 1, 0), (0, 3, 1, 0)]:
     xm, ym = c * PITCH_C + 12.1, -r * PITCH_C - 12.1
     if dc:
         rect("TopMetal1", c * PITCH_C + 23.9, ym - 2, (c + 1) * PITCH_C + 0.3, ym + 2)
@@ -170,7 +167,7 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
     xs = [MX + k * PITCH_M for k in range(1, 9)]
     dummies = (MX, MX + 9 * PITCH_M)
     for x in xs + list(dummies):
-        place("nmosHV", x, ym, w="0.5u", l="10u", ng="1")
+        place("nmosHV", x, ym, w="0.57u", l="10u", ng="1")
         gate_contact(x + 0.34, x + 10.34, ym - 0.5, ym)
     hwire("Metal1", xs[0] + 0.34, xs[7] + 10.34, ym - 0.5)                 # gates, on mirror
     rect("Metal1", xs[4] + 10.45, ym - 0.65, xs[4] + 10.61, ym + 0.5)      # diode connection
