@@ -15,4 +15,7 @@ We made three attempts, all on the schematic core, read with `signoff sim signof
 | 2 | pair W/L lowered to 2 and 1.5 (W of 20 and 15 um at L of 10 um), wells at vdd, trim unit unchanged | 1.547 to 1.782 V and 1.536 to 1.799 V at code 15 | code 15 reached only 176 and 156 kHz there, so the trim unit would have to grow |
 | 3 | W/L of 2 with the trim unit 1.23 times larger and mirror segments of 0.615 um (VK at code 7 and tt +17.5 mV) | 1.533 to 1.803 V at code 14 | the f0 range fell to 1.95:1; code 15 gave only 203 kHz at slow 85 C and code 0 gave 183 kHz at fast -40 C, so neither end had a code to spare for the extraction, and the pairs lost a third of their area |
 
-Attempt 1, with the filtered well, is the design. Attempts 2 and 3 bought up to 17 mV of floor for the trim range and the offset sigma, which the locked corner-frequency and offset-sigma rows need more, so both were dropped.
+Attempts 2 and 3 bought up to 17 mV of floor for the trim range and the offset sigma, which the locked corner-frequency and offset-sigma rows need more, so both were dropped.
+
+## Fix
+Attempt 1 is the design, with the wells on the filtered supply. Drawn, it gave 1.550 V at slow, 85 C (1.55001 V, 10 uV outside the row) and the well's gate capacitance raised Q, which took the model's own gain at 100 kHz to +0.057 dB at fast. C2 then took the array's sixteenth unit (the former dummy), which brought Q back near the Butterworth value, and the trim unit and the mirror segments grew by 13% and 14% to put the corner and VK back where they were. In `signoff run signoff/rasbiq.toml` of 2026-12-25 on the extracted core the window at slow, 85 C is 1.547 to 1.782 V, and every point meets both rows.
