@@ -19,6 +19,7 @@ Vip vdd vdd_ip 0 ; supply ammeter
 * the harness's pd driver unconnected. It is asserted from power-up (asleep=1) or at sleep,
 * and released at wake.
 .param asleep=1 sleep=20u wake=1
+.csparam supply={vdd}
 Vsleep sleep_source 0 dc 0 pwl(0 0 {ramp} {vdd*asleep} {sleep} {vdd*asleep} {sleep+10n} {vdd}
 + {wake} {vdd} {wake+10n} 0)
 Rsleep sleep_source sleep 1k
@@ -52,6 +53,10 @@ echo "code = $best_code"
 alterparam asleep = 0
 alterparam sleep = 40u
 reset
+* The sampling switch is held closed in the long runs, because the clock's 2 ns edges would set
+* the time step of hundreds of microseconds and bear on no current drawn here.
+alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
+alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
 save i(vip)
 tran 1u 600u
 wrdata powerdown_asleep i(vip)
@@ -74,6 +79,8 @@ alterparam force_ohms = 1
 foreach level 0.3 3.0
   alterparam force_level = $level
   reset
+  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
+  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
   save i(vpin)
   tran 1u 200u
   wrdata powerdown_leak_$level i(vpin)
