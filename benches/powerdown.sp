@@ -58,7 +58,7 @@ reset
 alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
 alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
 save i(vip)
-tran 1u 600u
+tran 1u 300u
 wrdata powerdown_asleep i(vip)
 destroy all
 
