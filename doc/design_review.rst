@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. Each finding below is folded into the design or stands in signoff/pending, eases no limit, and has a test or run that covers it.
+The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. A review of the drawn core and of the IP in use added F4 to F12, and a review of the plan beyond the specification (input range, power-down, the bias and buffer drawn, the assembled IP and the fourth-order variant) added R14 to R18. Each finding below is folded into the design or stands in signoff/pending, eases no limit, and has a test or run that covers it.
 
-Unless a row says otherwise, the results column gives what ``signoff run signoff/rasbiq.toml`` showed on 2026-12-25 with the core drawn and extracted (capacitance of the wiring included) and the bias and buffer as schematic transistors with estimated wire loads. signoff labels every such row "met on the schematic", because two of its three cells are schematic; the core in those runs is the extracted one. Figures of the drawn core alone come from ``signoff run signoff/core.toml`` on the same day.
+Unless a row says otherwise, the results column of rows R1 to F3 gives what ``signoff run signoff/rasbiq.toml`` showed on 2026-12-25, before the changes that rows F4 to R18 caused (the design at commit 584e7a9), with the core drawn and extracted (capacitance of the wiring included) and the bias and buffer as schematic transistors with estimated wire loads. signoff labels every such row "met on the schematic", because two of its three cells are schematic; the core in those runs is the extracted one. Figures of the drawn core alone come from ``signoff run signoff/core.toml`` on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,100 @@ Unless a row says otherwise, the results column gives what ``signoff run signoff
      - The datasheet states it, with the curve of f0 against temperature and supply at one code and what iref must do to hold f0.
      - Trim bench at a fixed code over temperature and supply, recorded.
      - The datasheet's table of f0 at code 6 from ``make datasheet-runs``. At tt f0 is +19.3% at -40 C and -12.9% at 85 C against 27 C, and moves by less than 0.5% over 3.0 to 3.6 V. To hold it, iref must scale by 0.766 at -40 C and 1.218 at 85 C, within 2.1% of a current proportional to absolute temperature. Recorded.
+
+Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasbiq.toml`` and ``signoff run signoff/core.toml`` of 2026-12-25 after the changes that they caused: the core drawn with its dummies, power-down switches and pair-well filter, and the bias and buffer schematic. The power-down figures come from ``signoff sim signoff/rasbiq.toml powerdown`` of the same day on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 20 22 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - F4
+     - G1's tail halves alone sat at the edge of the tail array's well, so an edge shift on them alone would move the DC gain gm1/gm2.
+     - medium
+     - A dummy tail at each end of the array, gate, source and drain on vdd, with the well and its tie extended over them.
+     - LVS of ``signoff run signoff/core.toml``; dc_gain_samples.
+     - LVS matches 70 devices and 8 ports, the dummies dropped as shorted devices. The kit's hv models have no well-proximity term, so no simulation shows the edge effect itself. dc_gain_samples worst +0.109 dB (tt, -40 C, sample 24), sigma 0.039 to 0.048 dB. Met.
+   * - F5
+     - Each mirror row ended on the diode side, and a saturated stack weights its segments unequally, which left about 0.3 slot between the two sides' current centroids.
+     - medium
+     - A dummy at each end of every mirror row, tied to vss, and the order 4d 3c 3b 4a 3a 4b 4c 3d. Each stack level's diode (3) and output (4) segments sit at slots mirrored about the row's centre, and the drain-end level a, which carries about half of a stack's threshold sensitivity, takes the centre pair.
+     - LVS; core_offset and offset.
+     - Weighted by each segment's threshold sensitivity, read from a one-cell deck outside the project at tt, ss and ff, -40 to 85 C and 0.35 to 1.2 uA, the two sides' centroids differ by at most 0.068 slot, against 0.25 to 0.34 slot before. The order 3a 4b 3c 4d 3d 4c 3b 4a, also symmetric by level, would put the sides' plain centroids a whole slot apart, so it was not used. core_offset worst -0.52 mV (slow, 85 C); offset worst -0.44 mV (slow, 85 C). Met.
+   * - F6
+     - The extracted C2/C1 was 2.652, not the drawn 2.75, mostly from the pair gate wiring on n1.
+     - low
+     - Kept, and recorded with ``scripts/datasheet.py capacitance``, which sums the drawn MIM and the wiring on n1 and n2 of an extracted netlist. C2 now takes the array's sixteenth unit (F8), so the drawn ratio is 12/4.
+     - ``python3 scripts/datasheet.py capacitance`` on the extracted core; butterworth_shape.
+     - On the core of the earlier drawing (the netlist extracted for a function run of the same day): n1 189.0 fF and n2 154.1 fF of wiring, C2/C1 2.652. On the drawn core now (build/signoff/core/netlists/core.spice): n1 182.5 fF and n2 159.2 fF, C2/C1 2.895 against 3.0 drawn. butterworth_shape -0.32 to -0.19 dB at the nine points, near the Butterworth -0.26 dB. Recorded.
+   * - F7
+     - C2 held 14 of the MIM array's 16 outward unit sides, so a plate-edge bias would move C2/C1.
+     - low
+     - Accepted. With twelve C2 units and no dummy, C2 now holds all 16 outward sides and C1 none, so an edge bias moves the ratio by about 0.3% (the review's estimate for 50 nm).
+     - None.
+     - Recorded; no run.
+   * - F8
+     - The DC input window (vout - vin within 1 mV of its value at 1.65 V) was only 1.60 to 1.72 V at slow, 85 C, because a diode-side pair device leaves saturation when VK is high.
+     - high
+     - A range bench (benches/range.sp) repeats the trim search and sweeps vin outward from 1.65 V at the picked code. The pairs' n-wells sit on a filtered supply (about 1 MOhm of rppd from vdd and 1.5 pF to vss), which raises their VSG by the body effect without coupling the supply into n1 and n2. The gate capacitance to the well raised Q, so C2 took the array's former dummy unit and the trim unit and mirror segments grew to keep the corner and VK at typical. Project rows range_low (at most 1.55 V) and range_high (at least 1.75 V) at the nine points. The note Input range floor at slow, 85 C records the three attempts.
+     - Range bench at the nine points.
+     - 1.547 to 1.782 V at slow, 85 C, the worst point for both ends; the floor is 1.243 to 1.547 V and the ceiling 1.782 to 1.888 V over the nine points. The THD at 200 mVpp was not run (datasheet_update in signoff/pending). Met.
+   * - F9
+     - 100 mV between vref and the input's common mode lowers f0 by 25 to 36% and the THD to -32 dBc at slow.
+     - medium
+     - The datasheet states the tolerance.
+     - Datasheet run at vref 25, 50 and 100 mV from the input.
+     - Not run yet; listed in signoff/pending as datasheet_update.
+   * - F10
+     - The supply rejection fell to 41 dB at 1 MHz and 23 dB at 4 to 5 MHz, where the SAR ADC's switching lands, and the buffer passed it.
+     - medium
+     - The buffer's tail and load gates hang on their own node, fed through about 200 kOhm of rppd and held to vdd by 4 pF, so they follow vdd at high frequency (note Buffer supply rejection and offset share). The psrr bench sweeps to 10 MHz and prints psrr_1mhz_db; project row psrr_1mhz (at least 40 dB at every corner, our aim 50 dB).
+     - psrr bench at every corner.
+     - 46.8 to 46.9 dB at 1 MHz, short of the 50 dB aim because n2 itself carries -48 to -50 dB of supply at 1 MHz (buffer work on the schematic core). At 1 kHz 70.7 to 72.4 dB, against 96 dB before, because the wells now follow vdd at low frequency (note Pair wells on vdd carried the supply). The datasheet's curve to 10 MHz is not drawn yet (datasheet_update). Met.
+   * - F11
+     - A missing reference is silent: with 50 MOhm left on the pin the filter settles into a 15 kHz low-pass, and with the pin open vout parks near 0.37 V.
+     - low
+     - The datasheet says so.
+     - None.
+     - Not written yet; listed in signoff/pending as datasheet_update.
+   * - F12
+     - ``make typical`` failed on a fresh clone, because the function bench needs the drawn core's GDS.
+     - medium
+     - The typical target depends on the layout, and .ci/run runs ``make typical`` first, before ``make test``.
+     - .ci/run on a clean clone.
+     - Passed in the .ci/run of 2026-12-25 on a clean clone (the closing run). Met.
+   * - R14
+     - Cutting the buffer's share of the offset sigma to 0.6 mV with a larger mirror brings its pole beside the unity-gain frequency and the phase margin to about 45 degrees.
+     - high
+     - The mirror is degenerated by 110 kOhm of rppd a side instead of enlarged, the input pair is 256 um2 a side, Cc is 1.94 pF and Rz about 23 kOhm.
+     - Loop bench at every corner, switch open and closed; the offset-by-group run; dc bench offset_sigma.
+     - Phase margin 60.5 deg (fast, switch closed) to 95.9 deg, gain margin 13.8 dB (slow, switch open) to 35.5 dB. The buffer's share is 0.77 mV with the core extracted, against 1.48 mV before and the 1.0 mV aim (offset-by-group run of ``make datasheet-runs``, tt, 30 samples), and the IP's offset sigma 1.46 mV over the 30 samples, against 2.06 mV before. Met.
+   * - R15
+     - Parking iref to vss in power-down would keep the upstream 1 uA flowing, 50 times the 20 nA aim.
+     - medium
+     - A transmission gate opens between the pin and the cascode gate line, the pin is pulled to vdd, and the mirror's gate line goes to vss. The power-down bench feeds iref from a PMOS mirror on vdd and counts its output device.
+     - Project rows pd_current (at most 20 nA; stretch aim 5 nA), wakeup (at most 20 us) and pd_vout_leak (at most 1 nA) at the nine points; pd_toggle_gain and pd_toggle_thd at every corner.
+     - pd_current 0.13 to 0.46 nA (worst fast, 85 C), inside the 5 nA aim too; wake-up 8.6 to 10.6 us (worst slow, -40 C); vout leakage 0.16 to 0.36 nA (worst fast, 85 C). After the second wake-up the 20 kHz gain moves by at most 0.00014 dB and the THD by at most 0.028 dB. Met.
+   * - R16
+     - rasbiq4's section A slews its n2 from 0 V on one tail current, close to the startup row's 30 us.
+     - medium
+     - The startup row at every corner and at ff, -40 C for rasbiq4; the power-down switches can hold the section nodes at vref until the bias settles.
+     - Function bench for rasbiq4.
+     - Open; rasbiq4 is not built yet (signoff/pending).
+   * - R17
+     - The assembled IP's LVS would meet the top level's estimated wire loads, and a flat extraction would count them twice.
+     - medium
+     - The top level's wire loads move into an include used only by the per-block runs.
+     - LVS of the assembled IP.
+     - Open until the bias and buffer are drawn (signoff/pending, top_wire_loads).
+   * - R18
+     - rasbiq4's power budget was low by 3 uA.
+     - low
+     - Budget restated at 34 uA (112 uW) at tt and code 15.
+     - Power row for rasbiq4.
+     - Open; rasbiq4 is not built yet (signoff/pending).

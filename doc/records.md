@@ -2,7 +2,7 @@
 
 At a 20 kHz tone the distortion of Rasbiq is mostly the third harmonic of the input pairs' compression. It reaches 1% THD (-40 dBc) at 188 mVpp on the transistors, which against the in-band noise of 66.9 uVrms gives a dynamic range of 59.9 dB. The step response of the trimmed filter overshoots by 4.3 to 5.2% and settles to 0.1% within 9 us. The SystemVerilog model, run with the parameter set of the model bench, matches these figures closely at 20 kHz and in the step, but it has no even-order distortion, so it reads up to 7.8 dB low at low frequency, where the second harmonic leads.
 
-These records are too long for CI. They run on the model with `make records` and once on the transistors at typical with `make records-transistors`, and the tables below put the two side by side.
+These records were taken on the design at commit 584e7a9, before the input range and power-down work (pair wells on the sources, eleven C2 units, the earlier buffer), and were not run again on the present design. They are too long for CI. They run on the model with `make records` and once on the transistors at typical with `make records-transistors`, and the tables below put the two side by side.
 
 ## Runs
 
