@@ -540,8 +540,8 @@ def pd_toggle(folder):
     }
 
 
-BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function, "noise": noise, "psrr": psrr}
-BENCHES.update(powerdown=powerdown, pd_toggle=pd_toggle)
+BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function,
+           "noise": noise, "psrr": psrr, "powerdown": powerdown, "pd_toggle": pd_toggle}
 
 
 def main(arguments):
