@@ -1,7 +1,7 @@
 # Power-down bench
 
 ## What failed
-The first cuts of the power-down bench (benches/powerdown.sp) went wrong three ways on the schematic core.
+The first cuts of the power-down bench (benches/powerdown.sp) went wrong three ways on the schematic core, in `signoff sim` runs of the bench with --schematic on 2026-12-25 (through a configuration under build/ that added the bench before signoff/rasbiq.toml listed it).
 
 - A 100 ms transient in power-down filled 4 GB of memory and was stopped.
 - pd_current came out negative, -0.069 nA at slow and -40 C.
