@@ -11,7 +11,7 @@ One Rasbiq transconductor on the bias block at every code
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vref vref vbt n2 pd pdb core ; the real load on vbt, and the file that defines the cell
 Vcell vdd cell_vdd 0
-Xcell cell_vdd 0 inp vref held vbt vdd transconductor
+Xcell cell_vdd 0 inp vref held vbt vdd tail transconductor
 Vinput inp vref dc 0 ac {1-drive}
 Vhold held 0 dc 1.65 ac {drive}
 

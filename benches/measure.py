@@ -383,12 +383,28 @@ def noise(folder):
     return {"in_uvrms": integrated_noise(table["scale"], density, 1.0, 200e3) * 1e6}
 
 
+PSRR_BAND_HZ = (1e3, 200e3)
+
+
+def lowest_in_band(frequency, values, low, high):
+    """Lowest value and its frequency from low to high, the two ends interpolated in log frequency."""
+    frequency, values = np.asarray(frequency, float), np.asarray(values, float)
+    inside = (frequency > low) & (frequency < high)
+    points = [(log_interpolate(frequency, values, low), low), (log_interpolate(frequency, values, high), high)]
+    points += list(zip(values[inside], frequency[inside]))
+    value, at = min(points)
+    return float(value), float(at)
+
+
 def psrr(folder):
     path = os.path.join(folder, "psrr.txt")
     table = read_table(path)
     ripple = to_db(np.abs(column(table, "v(vout)", path)) / np.abs(column(table, "v(vsupply)", path)))
+    band, band_hz = lowest_in_band(table["scale"], -ripple, *PSRR_BAND_HZ)
     return {
         "psrr_db": -log_interpolate(table["scale"], ripple, 1e3),
+        "psrr_band_db": band,
+        "psrr_band_khz": band_hz / 1e3,
         "psrr_1mhz_db": -log_interpolate(table["scale"], ripple, 1e6),
     }
 
@@ -420,7 +436,10 @@ def input_range(folder):
         if np.any(direction * np.diff(vin) <= 0):
             raise MeasureError(f"{path} does not sweep {'up' if direction > 0 else 'down'}")
         edges[name] = window_edge(vin, column(table, "v(vout)", path) - vin)
-    return {"range_low_v": edges["range_down"], "range_high_v": edges["range_up"]}
+    path = os.path.join(folder, "range_well")
+    table = read_table(path)
+    sag = float(column(table, "v(vdd)", path)[0] - column(table, "v(xdut.xcore.well)", path)[0])
+    return {"range_low_v": edges["range_down"], "range_high_v": edges["range_up"], "well_sag_mv": sag * 1e3}
 
 
 # POWER-DOWN

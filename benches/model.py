@@ -71,7 +71,7 @@ def cell_deck(header, netlist, code, wiring):
             + "Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias\n"
             + "Xcore vdd 0 vref vref vbt n2 pd pdb core\n"
             + "Vcell vdd cell_vdd 0\n"
-            + "Xcell cell_vdd 0 vref inn held vbt vdd transconductor\n"
+            + "Xcell cell_vdd 0 vref inn held vbt tail tail transconductor\n"
             + "Vinput inn vref dc 0 ac 1\n"
             + f"Vhold held 0 dc {HOLD_V} ac 0\n"
             + "".join(f"{line}\n" for line in wiring)

@@ -25,7 +25,11 @@ Vsleep sleep_source 0 dc 0 pwl(0 0 {ramp} {vdd*asleep} {sleep} {vdd*asleep} {sle
 Rsleep sleep_source sleep 1k
 
 * SIGNAL
-Vsig vsig 0 dc 1.65 ac 1
+* A wake-up at the floor of the input range needs the pair well's body effect from the first
+* microsecond, so a run may set input_level there. The trim search runs at 1.65 V all the same.
+.param input_level=1.65 signal_level=1.65
+.csparam wake_level={input_level}
+Vsig vsig 0 dc {signal_level} ac 1
 Rvin vsig vin 10k
 
 * FORCED OUTPUT
@@ -45,6 +49,7 @@ set wr_vecnames
 
 .include trim_search.ctl
 alterparam code = $best_code
+alterparam signal_level = $&wake_level
 echo "code = $best_code"
 
 * ASLEEP

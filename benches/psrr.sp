@@ -17,7 +17,7 @@ optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 
-ac dec 20 10 10meg
+ac dec 40 10 10meg
 wrdata psrr.txt v(vout) v(vsupply)
 .endc
 .end

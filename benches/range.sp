@@ -10,6 +10,12 @@ Rvin vsig vin 10k
 * DEVICE UNDER TEST
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
 
+* WELL LEAKAGE
+* Neither the models nor the extraction carry the n-well junction, so a run may draw the quiet
+* pair well's leakage to the substrate from this source.
+.param well_leak=0
+Ileak xdut.xcore.well 0 dc {well_leak}
+
 .control
 * A failed operating point must stop the run, not fall back to a transient one.
 optran 1 1 1 0 0 0
@@ -24,6 +30,9 @@ set wr_vecnames
 alterparam code = $best_code
 reset
 echo "code = $best_code"
+op
+wrdata range_well v(vdd) v(xdut.xcore.well)
+destroy all
 dc Vsig 1.65 2.2 2m
 wrdata range_up v(vout) v(vin)
 destroy all

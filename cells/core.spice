@@ -4,10 +4,13 @@
 * G3 and GQ face the same way on purpose. They are identical, share n1 with the same
 * polarity and carry the same residual, so the error that G3 leaves on n1 cancels the
 * residual of GQ there. Only G1 and G2 add to the output offset (2e/A rather than 4e/A).
-XG1 vdd vss vref vin n1 vbt well transconductor ; input
-XG2 vdd vss n2 vref n1 vbt well transconductor ; feedback integrator
-XGQ vdd vss vref n1 n1 vbt well transconductor ; damping, 1/gm load
-XG3 vdd vss vref n1 n2 vbt well transconductor ; forward integrator
+* G1 and G2 set the input range, so only their pairs sit on the quiet well for the body effect.
+* GQ's and G3's inputs rest at vref and n1, so their wells stay on their own sources and carry
+* no supply ripple into n1 and n2.
+XG1 vdd vss vref vin n1 vbt well tail1 transconductor ; input
+XG2 vdd vss n2 vref n1 vbt well tail2 transconductor ; feedback integrator
+XGQ vdd vss vref n1 n1 vbt tailq tailq transconductor ; damping, 1/gm load
+XG3 vdd vss vref n1 n2 vbt tail3 tail3 transconductor ; forward integrator
 
 * POWER-DOWN HOLD
 * Transmission gates hold n1 and n2 at vref, so a wake-up starts at the operating point.
@@ -17,12 +20,23 @@ XSP1 n1 pdb vref vdd sg13_hv_pmos w=0.3u l=0.4u
 XSN2 n2 pd vref vss sg13_hv_nmos w=0.3u l=0.45u
 XSP2 n2 pdb vref vdd sg13_hv_pmos w=0.3u l=0.4u
 
-* PAIR WELL FILTER
-* The pairs' wells sit at vdd for the body effect, but through a low-pass. Wired straight to
-* vdd, the pairs' gate and channel capacitance to the well carried the supply into n1 and n2
-* and left 26 dB of rejection at 1 MHz.
-XRW vdd well vss rppd w=0.5u l=120u b=15 ; about 1 MOhm, leakage drops only microvolts
-XCW well vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, corner near 60 kHz with the wells' own capacitance
+* QUIET PAIR WELL
+* A long PMOS in triode, its gate on the tail bias line, holds the well near vdd at DC. With the
+* 1.5 pF and the pairs' gate capacitance it filters the supply from about 2 kHz up, so the well
+* no longer follows vdd in the band. It must still carry three times the wells' junction leakage
+* at 85 C (about 60 pA, not simulated) with under 10 mV of drop.
+XMWa well vbt well1 vdd sg13_hv_pmos w=0.3u l=10u ; six 10 um segments, tens of MOhm at Vds near 0
+XMWb well1 vbt well2 vdd sg13_hv_pmos w=0.3u l=10u
+XMWc well2 vbt well3 vdd sg13_hv_pmos w=0.3u l=10u
+XMWd well3 vbt well4 vdd sg13_hv_pmos w=0.3u l=10u
+XMWe well4 vbt well5 vdd sg13_hv_pmos w=0.3u l=10u
+XMWf well5 vbt vdd vdd sg13_hv_pmos w=0.3u l=10u
+XCW well vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
+
+* WELL RESET
+* In power-down vbt sits at vdd and the long PMOS is off, so a switch holds the well at vdd and
+* every wake-up starts with the body effect in place.
+XMWS well pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
 * C1 FOUR UNITS
 * C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole and from the

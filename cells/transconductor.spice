@@ -1,4 +1,4 @@
-.subckt transconductor vdd vss inp inn out vbt well
+.subckt transconductor vdd vss inp inn out vbt well tail
 
 * TAIL
 * Two halves of 6u x 6u, drawn apart in the common-centroid tail array of the core.
@@ -8,9 +8,9 @@ XMTa tail vbt vdd vdd sg13_hv_pmos w=6u l=6u ; copy of the bias diode, so the ta
 XMTb tail vbt vdd vdd sg13_hv_pmos w=6u l=6u
 
 * INPUT PAIR
-* The n-well sits on the core's filtered supply, not on the source. The body effect raises VSG
-* by about 0.1 V, which keeps the diode-side device saturated at a lower input when VK is high
-* (slow, 85 C).
+* The core ties the n-well either to the tail or to its quiet well node near vdd. On that node the
+* body effect raises VSG by about 0.1 V, which keeps the diode-side device saturated at a lower
+* input when VK is high (slow, 85 C).
 XM1 mirror inp tail well sg13_hv_pmos w=30u ng=4 l=10u ; 300 um2 for offset sigma, about 8 uS at 0.63 uA
 XM2 out inn tail well sg13_hv_pmos w=30u ng=4 l=10u ; matches XM1, four fingers a side for AABBBBAA
 

@@ -413,6 +413,35 @@ def test_psrr_sweep_short_of_one_megahertz_fails(tmp_path):
         measure.psrr(str(tmp_path))
 
 
+def test_psrr_band_takes_the_lowest_point(tmp_path):
+    frequency = np.logspace(1, 7, 241)
+    # 100 dB flat, then rising 20 dB a decade from 10 kHz: 66 dB at the band's 200 kHz end
+    ripple = 1e-5 * (1 + 1j * frequency / 1e4)
+    write_psrr_folder(tmp_path, frequency, ripple)
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_band_db"] == pytest.approx(73.98, abs=0.05)
+    assert figures["psrr_band_khz"] == pytest.approx(200.0)
+
+
+def test_psrr_band_finds_a_dip_at_either_end(tmp_path):
+    frequency = np.logspace(1, 7, 241)
+    # a notch of the rejection at 2 kHz, then the same notch at 100 kHz
+    for dip_hz, other_hz in ((2e3, 1e5), (1e5, 2e3)):
+        rejection = 80 - 30 * np.exp(-(np.log10(frequency / dip_hz) / 0.1) ** 2) \
+            - 10 * np.exp(-(np.log10(frequency / other_hz) / 0.1) ** 2)
+        write_psrr_folder(tmp_path, frequency, 10 ** (-rejection / 20) + 0j)
+        figures = measure.psrr(str(tmp_path))
+        assert figures["psrr_band_db"] == pytest.approx(50.0, abs=0.1)
+        assert figures["psrr_band_khz"] == pytest.approx(dip_hz / 1e3, rel=0.03)
+
+
+def test_psrr_band_sweep_starting_above_one_kilohertz_fails(tmp_path):
+    frequency = np.logspace(3.1, 7, 121)
+    write_psrr_folder(tmp_path, frequency, 0.01 * np.ones(len(frequency)))
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+
+
 def test_psrr_without_the_supply_column_fails(tmp_path):
     frequency = np.logspace(1, 7, 121)
     write_table(tmp_path / "psrr.txt", ["frequency", "v(vout)", "v(vout)"],
@@ -477,10 +506,11 @@ UP = np.arange(1.65, 2.2 + 1e-9, 0.002)
 DOWN = np.arange(1.65, 1.1 - 1e-9, -0.002)
 
 
-def write_range_folder(folder, low, high, up=UP, down=DOWN):
+def write_range_folder(folder, low, high, up=UP, down=DOWN, supply=3.0, well=2.996):
     for name, vin in (("range_up", up), ("range_down", down)):
         write_table(folder / name, ["v(v-sweep)", "v(vout)", "v(vin)"],
                     [[v, v + e, v] for v, e in zip(vin, range_error(vin, low, high))])
+    write_table(folder / "range_well", ["v(v-sweep)", "v(vdd)", "v(xdut.xcore.well)"], [[0.0, supply, well]])
 
 
 def test_edges_of_a_known_error():
@@ -498,6 +528,20 @@ def test_range_takes_each_end_from_its_own_sweep(tmp_path):
     figures = measure.input_range(str(tmp_path))
     assert figures["range_low_v"] == pytest.approx(1.54, abs=2e-4)
     assert figures["range_high_v"] == pytest.approx(1.71, abs=2e-4)
+
+
+def test_well_sag_is_the_well_below_the_supply(tmp_path):
+    write_range_folder(tmp_path, 1.55, 1.7, supply=3.3, well=3.292)
+    assert measure.input_range(str(tmp_path))["well_sag_mv"] == pytest.approx(8.0, abs=1e-6)
+    write_range_folder(tmp_path, 1.55, 1.7, supply=3.292, well=3.3)
+    assert measure.input_range(str(tmp_path))["well_sag_mv"] == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_range_without_the_well_level_fails(tmp_path):
+    write_range_folder(tmp_path, 1.55, 1.7)
+    (tmp_path / "range_well").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.input_range(str(tmp_path))
 
 
 def test_range_refuses_swapped_sweeps(tmp_path):
