@@ -31,6 +31,7 @@ XMWc well2 vbt well3 vdd sg13_hv_pmos w=0.3u l=10u
 XMWd well3 vbt well4 vdd sg13_hv_pmos w=0.3u l=10u
 XMWe well4 vbt well5 vdd sg13_hv_pmos w=0.3u l=10u
 XMWf well5 vbt vdd vdd sg13_hv_pmos w=0.3u l=10u
+XMPU well well vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; power-up catch, off within a threshold of vdd
 XCW well vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
 
 * WELL RESET
