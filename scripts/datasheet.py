@@ -727,8 +727,42 @@ def capacitance_figures(netlist_path):
 
 # MAIN
 
-POSTS = {"common_mode": common_mode, "offset_budget": offset_budget}
-USAGE = ("usage: datasheet.py {common_mode|offset_budget|offset_groups}, datasheet.py tables RUNS OUTPUT "
+# POWER-UP
+
+POWERUP_FINAL_S = 200e-6
+RANGE_RETURN_V = 1e-3
+WELL_SETTLE_V = 10e-3
+
+
+def settled_after(time, values, tolerance, final=POWERUP_FINAL_S):
+    """Time after which values stay within tolerance of their mean over the last final seconds."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    settled_from = time[-1] - final
+    if len(time) < 2 or settled_from <= time[0]:
+        raise MeasureError("the record is shorter than its settled window")
+    level = float(np.mean(values[time >= settled_from]))
+    outside = np.nonzero(np.abs(values - level) > tolerance)[0]
+    if len(outside) == 0:
+        raise MeasureError("the record never leaves its settled band, so there is nothing to time")
+    last = outside[-1]
+    if time[last] >= settled_from:
+        raise MeasureError("the record does not settle before its settled window")
+    return float(time[last + 1])
+
+
+def powerup(folder):
+    """Power-up with pd low: when vout is back within 1 mV and the quiet well within 10 mV of their final values."""
+    path = os.path.join(folder, "powerup")
+    table = read_table(path)
+    time = table["scale"]
+    return {
+        "range_return_us": settled_after(time, column(table, "v(vout)", path), RANGE_RETURN_V) * 1e6,
+        "well_settle_us": settled_after(time, column(table, "v(xdut.xcore.well)", path), WELL_SETTLE_V) * 1e6,
+    }
+
+
+POSTS = {"common_mode": common_mode, "offset_budget": offset_budget, "powerup": powerup}
+USAGE = ("usage: datasheet.py {common_mode|offset_budget|powerup|offset_groups}, datasheet.py tables RUNS OUTPUT "
          "or datasheet.py capacitance NETLIST")
 
 

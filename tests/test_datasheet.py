@@ -458,3 +458,44 @@ def test_node_capacitance_refuses_a_garbled_value(tmp_path):
 def test_node_capacitance_needs_its_netlist(tmp_path):
     with pytest.raises(MeasureError):
         datasheet.node_capacitance(str(tmp_path / "none.spice"))
+
+
+# POWER-UP
+
+def write_powerup(folder, vout, well, time):
+    write_table(folder / "powerup", ["time", "v(vout)", "v(vdd)", "v(xdut.xcore.well)"],
+                [[t, v, 3.0, w] for t, v, w in zip(time, vout, well)])
+
+
+def test_powerup_times_of_known_exponentials(tmp_path):
+    time = np.arange(0, 2e-3, 1e-6)
+    # vout 0.1 V low with 50 us, back within 1 mV after 50 ln(100) = 230 us;
+    # the well 1 V low with 100 us, within 10 mV after 100 ln(100) = 461 us
+    vout = 1.55 - 0.1 * np.exp(-time / 50e-6)
+    well = 3.0 - 1.0 * np.exp(-time / 100e-6)
+    write_powerup(tmp_path, vout, well, time)
+    figures = datasheet.powerup(str(tmp_path))
+    assert figures["range_return_us"] == pytest.approx(230.3, abs=1.5)
+    assert figures["well_settle_us"] == pytest.approx(460.5, abs=1.5)
+
+
+def test_powerup_reads_each_node_from_its_own_column(tmp_path):
+    time = np.arange(0, 2e-3, 1e-6)
+    vout = 1.55 - 0.1 * np.exp(-time / 100e-6)
+    well = 3.0 - 1.0 * np.exp(-time / 50e-6)
+    write_powerup(tmp_path, vout, well, time)
+    figures = datasheet.powerup(str(tmp_path))
+    assert figures["range_return_us"] == pytest.approx(460.5, abs=1.5)
+    assert figures["well_settle_us"] == pytest.approx(230.3, abs=1.5)
+
+
+def test_powerup_that_never_settles_fails(tmp_path):
+    time = np.arange(0, 2e-3, 1e-6)
+    write_powerup(tmp_path, 1.55 - 0.1 * np.exp(-time / 1e-3), 3.0 - np.exp(-time / 50e-6), time)
+    with pytest.raises(MeasureError):
+        datasheet.powerup(str(tmp_path))
+
+
+def test_powerup_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.powerup(str(tmp_path))

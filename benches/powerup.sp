@@ -1,0 +1,37 @@
+Power-up of Rasbiq with pd low and the input at the floor of the range
+.include ../cells/rasbiq.spice
+.include harness.spice
+.include adc.spice
+
+* SIGNAL
+* The trim search runs at 1.65 V, the power-up at input_level.
+.param input_level=1.55 signal_level=1.65 stop=4m
+.csparam power_level={input_level}
+.csparam supply={vdd}
+.csparam record={stop}
+Vsig vsig 0 dc {signal_level} pwl(0 0 {ramp} {signal_level}) ac 1
+Rvin vsig vin 10k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+
+.control
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+
+.include trim_search.ctl
+alterparam code = $best_code
+alterparam signal_level = $&power_level
+echo "code = $best_code"
+reset
+
+* The sampling switch is held closed, because its 2 ns edges would set the time step of
+* milliseconds and bear on neither the well nor the loop.
+alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
+alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+save v(vout) v(vdd) v(xdut.xcore.well)
+tran 1u $&record 0 1u
+wrdata powerup v(vout) v(vdd) v(xdut.xcore.well)
+.endc
+.end
