@@ -5,7 +5,7 @@ layout.dbu = 0.001
 top = layout.create_cell("core")
 
 layers = {name: layout.layer(num, dt) for name, (num, dt) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -52,8 +52,8 @@ def label(layer, x, y, text):
     top.shapes(layers[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array and the
-# well filter on top.
+# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array on top,
+# with the well filter at its right end and the well MIM over its left end.
 PITCH_C = 29.2                      # 24.2 um units, 5 um apart (room for a TopMetal1 wire between plates)
 BANDS = [("G3", "vref", "n1", "n2"), ("GQ", "vref", "n1", "n1"),
          ("G2", "n2", "vref", "n1"), ("G1", "vref", "vin", "n1")]   # bottom to top: cell, inp, inn, out
@@ -62,6 +62,8 @@ X_COL = {"tail_G1": 116.0, "tail_G2": 117.5, "tail_GQ": 119.0, "tail_G3": 120.5,
 X_PORT = -6.5
 X_VDD = 114.0                       # vdd spine (Metal4) down the right side
 X_WELL = -1.0                       # well spine (Metal4) down the left side
+X_PDB = 113.0                       # pdb drop to the well reset switch
+QUIET_WELL = ("G1", "G2")           # pairs on the filtered well; the others sit on their tail
 Y_TAIL = 101.0
 MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
 
@@ -94,6 +96,7 @@ via(X_COL["vss"], -3.0, "Metal3", "Metal5")
 PX_D0, PX_A1, PX_B1, PX_B2, PX_A2, PX_D1 = 0.0, 11.68, 33.74, 55.80, 77.86, 99.92
 PAIR_END = PX_D1 + 10.68
 col_top = {}
+well_ties = []
 
 
 def to_column(net, x_from, y):
@@ -119,9 +122,11 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         place("pmosHV", x, yp, w="15u", l="10u", ng="2")
     place("ntap1", -0.3, yp + 9.0, w="112.9u", l="1u")                       # well tie along the row
     rect("NWell", PX_D0 - 1.0, yp - 1.2, PAIR_END + 3.0, yp + 10.7)
-    # well tie to the filtered supply on the left, away from the n1 and n2 columns
-    rect("Metal1", X_WELL, yp + 9.03, 0.5, yp + 9.97)
-    via(X_WELL, yp + 9.5, "Metal1", "Metal4")
+    if cell in QUIET_WELL:
+        # well tie to the filtered supply on the left, away from the n1 and n2 columns
+        rect("Metal1", X_WELL, yp + 9.03, 0.5, yp + 9.97)
+        via(X_WELL, yp + 9.5, "Metal1", "Metal4")
+        well_ties.append(yp + 9.5)
     # tail: every outer strip of A and B and both strips of each dummy
     tails = [PX_D0 + 0.15, PX_D0 + 10.53, PX_D1 + 0.15, PX_D1 + 10.53] + \
             [x + d for x in (PX_A1, PX_B1, PX_B2, PX_A2) for d in (0.15, 20.91)]
@@ -149,10 +154,12 @@ for b, (cell, inp, inn, out) in enumerate(BANDS):
         for g in (0.34, 10.72):
             gate_contact(x + g, x + g + 10.0, yp - 0.5, yp)
     hwire("Metal1", PX_B1 + 0.34, PX_B2 + 20.72, yp - 0.5)
+    # GQ and G3 wells to the tail, up both dummies' outer strips
+    strip_top = yp + 8.15 if cell in QUIET_WELL else yp + 9.1
     for x, s, x1, x2 in ((PX_D0, 0.15, 0.07, 10.34), (PX_D1, 10.53, 0.34, 10.61)):
         gate_contact(x + 0.34, x + 10.34, yp + 8.0, yp + 7.5)
         rect("Metal1", x + x1, yp + 7.85, x + x2, yp + 8.15)
-        rect("Metal1", x + s - 0.08, yp + 7.4, x + s + 0.08, yp + 8.15)
+        rect("Metal1", x + s - 0.08, yp + 7.4, x + s + 0.08, strip_top)
     for net, xl, xr, y in ((inp, PX_A1 + 0.6, PX_A2 + 20.46, yp + 8.0), (inn, PX_B1 + 0.6, PX_B2 + 20.46, yp - 0.5)):
         x = xl if net in ("vref", "vin") else xr
         via(x, y, "Metal1", "Metal2")
@@ -262,6 +269,8 @@ place("via_stack", XS + 0.93, YP + 0.85, b_layer="GatPoly", t_layer="Metal1", vn
 hwire("Metal1", X_PIN, XS + 0.93, YP + 0.85, 0.2)
 via(X_PIN, YP + 0.85, "Metal1", "Metal2")
 label("Metal2", X_PIN, YP + 0.85, "pdb")
+# pdb rises on Metal5 between the tail columns, off the pair wells, to the well reset switch
+via(X_PIN, YP + 0.85, "Metal2", "Metal5")
 # strips: n1 and n2 straight onto their columns
 rect("Metal1", XS + 0.07, YN + 0.3, XS + 0.23, YP)
 via(X_COL["n1"], YN + 0.75, "Metal1", "Metal3")
@@ -283,28 +292,55 @@ hwire("Metal4", X_VDD, 121.5, 10.3, 0.4)
 via(121.5, 10.3, "Metal1", "Metal4")
 
 # PAIR WELL FILTER
-# The rppd lies above the tail array with both ends on the left, the well end on top. Its MIM sits
-# over that end and band G1's left dummy, where no n1, n2 or vin wiring runs. Any capacitance from
-# the well wiring to n1 or n2 would carry the supply past the filter.
-XR, YR = 0.0, 120.9
-place("rppd", XR, YR, rotation=db.DTrans.R270, w="0.5u", l="120u", b="15")
-# well end down the spine
-rect("Metal1", X_WELL - 0.25, YR - 0.47, XR - 0.13, YR - 0.03)
-via(X_WELL, YR - 0.25, "Metal1", "Metal4")
-vwire("Metal4", X_WELL, 25.0, YR - 0.25)
-# vdd end down to the vdd line
-x_supply = -2.8
-rect("Metal1", x_supply - 0.25, YR - 10.67, XR - 0.13, YR - 10.23)
-via(x_supply, YR - 10.45, "Metal1", "Metal3")
-vwire("Metal3", x_supply, Y_TAIL + 0.8, YR - 10.45)
-via(x_supply, Y_TAIL + 0.8, "Metal2", "Metal3")
-# top plate to the spine, bottom plate (over the resistor and spine) to the vss column
-XM, YM = -5.9, YR + 0.2 - 32.2
+# Six long PMOS segments in one column right of the tail array, XMWa at the bottom, in an n-well of
+# their own on vdd. The segments alternate their drain side, so the series links alternate between
+# the column's ends. Narrow poly bridges carry vbt from gate to gate, because field poly over the vdd
+# well adds to vbt's coupling to vdd, and that coupling costs supply rejection in the band.
+XF, YF, PITCH_F = 98.8, 98.4, 1.3   # column Activ left edge, XMWa's Activ bottom, row pitch
+XR = 110.8                          # reset switch
+yf = [YF + k * PITCH_F for k in range(6)]
+for y in yf:
+    place("pmosHV", XF, y, w="0.3u", l="10u", ng="1")
+for k in range(5):
+    rect("GatPoly", XF + 5.09, yf[k] + 0.3, XF + 5.59, yf[k + 1])          # gate to gate
+rect("pSD", XF - 0.18, YF - 0.4, XF + 10.86, yf[5] + 0.7)                  # one implant, the rows are close
+for k in range(5):
+    x = XF + 10.53 if k % 2 == 0 else XF + 0.15
+    rect("Metal1", x - 0.08, yf[k], x + 0.08, yf[k + 1] + 0.3)
+place("ntap1", XF - 1.0, YF - 0.2, rotation=db.DTrans.R90, w="7.2u", l="1u")
+rect("NWell", XF - 2.7, YF - 0.9, XR + 2.0, yf[5] + 1.2)
+rect("Metal1", XF - 1.5, yf[5], XF + 0.23, yf[5] + 0.3)                    # XMWf source to the tie
+via(XF - 1.5, Y_TAIL + 0.8, "Metal1", "Metal2")                             # tie to the vdd line
+# vbt from the tail gate line
+rect("GatPoly", XF + 5.04, yf[5] + 0.48, XF + 5.64, yf[5] + 1.0)
+place("via_stack", XF + 5.34, yf[5] + 0.85, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+vwire("Metal1", XF + 5.34, yf[5] + 0.85, Y_TAIL + 6.5, 0.3)
+via(XF + 5.34, Y_TAIL + 6.5, "Metal1", "Metal2")
+hwire("Metal2", xt[7] + 3.34, XF + 5.34, Y_TAIL + 6.5)
+via(xt[7] + 3.34, Y_TAIL + 6.5, "Metal1", "Metal2")
+# reset switch beside XMWa; both well drains drop onto band G1's well tie
+place("pmosHV", XR, YF, w="0.3u", l="0.4u", ng="1")
+for x in (XF + 0.15, XR + 0.15):
+    rect("Metal1", x - 0.08, max(well_ties), x + 0.08, YF + 0.3)
+via(XR + 0.93, YF + 0.15, "Metal1", "Metal2")
+vwire("Metal2", XR + 0.93, YF + 0.15, Y_TAIL + 0.8)
+rect("GatPoly", XR + 0.34, YF + 0.48, XR + 0.74, YF + 1.0)
+place("via_stack", XR + 0.54, YF + 0.85, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+hwire("Metal1", XR + 0.54, X_PDB, YF + 0.85, 0.2)
+via(X_PDB, YF + 0.85, "Metal1", "Metal5")
+hwire("Metal5", X_PDB, X_PIN, YF + 0.85, 0.4)
+vwire("Metal5", X_PIN, YP + 0.85, YF + 0.85)
+
+# well MIM over band G1's left end and the tail array's left dummy: top plate to the spine, bottom
+# plate to the vss column
+XM, YM = -5.9, Y_TAIL + 7.2 - 32.2
 place("cmim", XM, YM, w="31.6u", l="31.6u")
 rect("TopMetal1", X_WELL - 0.82, YM - 2.3, X_WELL + 0.82, YM + 0.6)
 via(X_WELL, YM - 1.5, "Metal4", "TopMetal1")
+vwire("Metal4", X_WELL, min(well_ties) - 0.25, max(well_ties) + 0.25)
 via(X_COL["vss"], YM + 0.6, "Metal3", "Metal5")
-col_top["vss"] = (col_top["vss"][0], YM + 0.6)
+lo, hi = col_top["vss"]
+col_top["vss"] = (lo, max(hi, YM + 0.6))
 
 # COLUMNS (Metal3)
 col_top["n1"] = (2.5, col_top["n1"][1])
@@ -317,7 +353,7 @@ label("Metal3", X_COL["vref"], col_top["vref"][0], "vref")
 label("Metal3", X_COL["n2"], col_top["n2"][1], "n2")
 
 # thick gate oxide over the whole transistor area
-rect("ThickGateOx", -3.5, 8.0 - 3.2, 115.0, Y_TAIL + 8.0)
+rect("ThickGateOx", -3.5, 8.0 - 3.2, 115.0, Y_TAIL + 7.2)
 
 top.flatten(True)
 for c in [c for c in layout.each_cell() if c.cell_index() != top.cell_index()]:

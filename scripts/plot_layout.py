@@ -16,7 +16,7 @@ def main(gds, output):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    # Near the drawn aspect (132 by 234 um), small enough to commit.
+    # Near the drawn aspect (132 by 221 um), small enough to commit.
     view.save_image(output, 480, 800)
     print(f"{output} written from {gds}")
     return 0

@@ -74,15 +74,16 @@ The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff a
 
 ![The drawn core](doc/core_layout.png)
 
-layout/core.py draws the flat cell `core` with the kit's PCells, 132.32 um by 233.5 um (30,897 um2). From the bottom up:
+layout/core.py draws the flat cell `core` with the kit's PCells, 132.32 um by 220.6 um (29,190 um2). From the bottom up:
 
 - the 16 MIM units in a 4 by 4 array, C1 (four units) in the centre and C2 (twelve) around it, top plates to the nodes and bottom plates to vss;
-- four bands, one a transconductor, each an input pair drawn as dummy AABBBBAA dummy (four 7.5 um fingers a side, the row ending in the tail diffusion, dummies wholly on the tail) in its own n-well over its mirror. The mirror row holds a dummy on vss at each end and the two four-segment stacks in the order 4d 3c 3b 4a 3a 4b 4c 3d, so each stack level's diode and output segments sit mirrored about the row's centre, between substrate ties;
+- four bands, one a transconductor, each an input pair drawn as dummy AABBBBAA dummy (four 7.5 um fingers a side, the row ending in the tail diffusion, dummies wholly on the tail) in its own n-well over its mirror. The n-wells of G1 and G2 are on the quiet well net, and those of GQ and G3 are tied to their own tail through both dummies' outer strips. The mirror row holds a dummy on vss at each end and the two four-segment stacks in the order 4d 3c 3b 4a 3a 4b 4c 3d, so each stack level's diode and output segments sit mirrored about the row's centre, between substrate ties;
 - the four power-down hold switches (n1 and n2 to vref) beside the lowest band, under the n1 and n2 columns;
-- the eight tail halves in one common-centroid array G1 G2 GQ G3 G3 GQ G2 G1 between two dummies on vdd, in an n-well at vdd;
-- on top, the pair-well filter: about 1 MOhm of rppd lying along the core, with its 1.5 pF MIM over one end. The four pair wells meet it through a spine on the left side, away from n1 and n2.
+- the eight tail halves in one common-centroid array G1 G2 GQ G3 G3 GQ G2 G1 between two dummies on vdd, in an n-well at vdd, on top;
+- at the right end of the tail array, the pair-well filter: the six 10 um PMOS segments on vbt in one column, in an n-well of their own on vdd, with the well reset switch beside the column's well end. pdb reaches the switch on Metal5 between the tail columns, off the pair wells;
+- over band G1's left end and the tail array's left dummy, the well's 1.5 pF MIM. G1's and G2's wells meet it through a spine on the left side, away from n1 and n2, and the filter's well end drops onto G1's well tie.
 
-n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 70 devices and 8 ports in LVS and extracts 1130.9 fF of wiring (about 129 fF of it on the filter resistor's body, which Magic extracts as a floating net). layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
+n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 76 devices and 8 ports in LVS and extracts 957.7 fF of wiring. layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
 
 ## The model
 
