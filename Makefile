@@ -51,7 +51,7 @@ CROSSING_POINTS := "--corner slow" "--corner slow --at vdd=3.6" "--corner fast -
   "--corner slow_fast_passives" "--corner fast_slow_passives"
 
 crossings: setup layout
-	@for bench in cell trim dc loop; do \
+	@for bench in cell trim dc loop range psrr; do \
 	  for point in $(CROSSING_POINTS); do \
 	    echo "signoff sim crossings/crossings.toml $$bench $$point"; \
 	    signoff sim crossings/crossings.toml $$bench $$point || exit 1; \
@@ -66,6 +66,18 @@ plots: setup layout
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, extracted core, all 16 codes (scripts/plot_response.py)"
 
+# SUPPLY REJECTION CURVES
+# BEFORE names the folder of a psrr run at the three corners on an earlier design, made with the
+# same command in a checkout of it, so that the plot shows the curves before and after a change.
+.PHONY: psrr-plot
+psrr-plot: setup layout
+	@test -n "$(BEFORE)" || { echo "give the earlier run's folder as BEFORE=path"; exit 2; }
+	signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --out build/psrr/after
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_psrr.py $(BEFORE) build/psrr/after doc/psrr_corners.png \
+	  "Supply rejection at 27 C, dotted before and solid after the quiet wells, extracted core (scripts/plot_psrr.py)"
+
+# DATASHEET
 # DATASHEET
 # Run once outside CI. The tables in build/datasheet/ and the plots in doc/ are quoted in the datasheet.
 .PHONY: datasheet-runs
@@ -79,7 +91,8 @@ DATASHEET_SIMS := \
   "cell $(NINE_POINTS) --out $(DATASHEET_RUNS)/cell" \
   "offset_budget $(NINE_POINTS) --out $(DATASHEET_RUNS)/offset_budget" \
   "offset_groups --corner tt --samples 30 --out $(DATASHEET_RUNS)/offset_groups" \
-  "offset_groups --corner tt --samples 30 --schematic --out $(DATASHEET_RUNS)/offset_groups_schematic"
+  "offset_groups --corner tt --samples 30 --schematic --out $(DATASHEET_RUNS)/offset_groups_schematic" \
+  "powerup --corner slow --at temp=85 --out $(DATASHEET_RUNS)/powerup"
 
 datasheet-runs: setup layout
 	@mkdir -p build/datasheet

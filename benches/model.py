@@ -14,6 +14,7 @@ FIT_HZ = 200e3
 HOLD_V = 1.65
 CELL = "xg3_"                     # the cell whose drawn wiring loads the one-cell run
 CELL_PORTS = {"n1": "inn", "n2": "held", "vref": "vref", "vbt": "vbt", "vdd": "cell_vdd", "vss": "0"}
+CELL_NETS = {"tail3": "tail"}     # the cell's own nets that the core names, its tail and well
 
 
 # DECKS
@@ -84,7 +85,7 @@ def cell_deck(header, netlist, code, wiring):
             + ".endc\n.end\n")
 
 
-def cell_wiring(netlist_path, prefix=CELL):
+def cell_wiring(netlist_path, prefix=CELL, own=CELL_NETS):
     """The drawn wiring capacitors on one cell's own nets, renamed onto the one-cell run."""
     if not os.path.isfile(netlist_path):
         raise MeasureError(f"missing netlist {netlist_path}")
@@ -94,9 +95,10 @@ def cell_wiring(netlist_path, prefix=CELL):
         if len(fields) < 4 or not fields[0].upper().startswith("C"):
             continue
         nets = fields[1:3]
-        if not any(net.startswith(prefix) for net in nets):
+        if not any(net.startswith(prefix) or net in own for net in nets):
             continue
-        renamed = ["xcell." + net[len(prefix):] if net.startswith(prefix) else CELL_PORTS.get(net, "0") for net in nets]
+        renamed = ["xcell." + net[len(prefix):] if net.startswith(prefix) else own.get(net) or CELL_PORTS.get(net, "0")
+                   for net in nets]
         if renamed[0] == renamed[1]:
             continue
         wiring.append(f"Cwire{len(wiring)} {renamed[0]} {renamed[1]} {fields[3]}")

@@ -40,8 +40,7 @@ XCW well vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
 XMWS well pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
 * C1 FOUR UNITS
-* C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole and from the
-* pairs' gate capacitance to the filtered well, which loads n1 through GQ and G3.
+* C1/C2 is set below the ideal 1/2 to offset the Q rise from the mirror pole.
 XC1a n1 vss cap_cmim w=24.2u l=24.2u ; 0.88 pF unit, sets 200 kHz at typical and nominal code
 XC1b n1 vss cap_cmim w=24.2u l=24.2u
 XC1c n1 vss cap_cmim w=24.2u l=24.2u

@@ -330,6 +330,14 @@ hwire("Metal1", XR + 0.54, X_PDB, YF + 0.85, 0.2)
 via(X_PDB, YF + 0.85, "Metal1", "Metal5")
 hwire("Metal5", X_PDB, X_PIN, YF + 0.85, 0.4)
 vwire("Metal5", X_PIN, YP + 0.85, YF + 0.85)
+# power-up catch above the reset switch: gate and drain onto the switch's well strip, source onto its vdd drop
+YU = YF + 1.8
+place("pmosHV", XR, YU, w="0.3u", l="0.4u", ng="1")
+rect("Metal1", XR + 0.07, YF + 0.3, XR + 0.23, YU + 1.2)
+rect("GatPoly", XR + 0.34, YU + 0.48, XR + 0.74, YU + 1.2)
+place("via_stack", XR + 0.54, YU + 1.05, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+rect("Metal1", XR + 0.07, YU + 0.9, XR + 0.67, YU + 1.2)
+via(XR + 0.93, YU + 0.15, "Metal1", "Metal2")
 
 # well MIM over band G1's left end and the tail array's left dummy: top plate to the spine, bottom
 # plate to the vss column

@@ -86,6 +86,17 @@ def test_cell_wiring_renames_the_cell_nets(tmp_path):
     assert model.wiring_farads(wiring) == pytest.approx(7e-15)
 
 
+def test_cell_wiring_takes_the_tail_that_the_core_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core vdd vss vin vref vbt n2\n"
+                    "Cw0 tail3 vref 42f\n"
+                    "Cw1 xg3_mirror tail3 1f\n"
+                    "Cw2 tailq vref 40f\n"
+                    ".ends core\n")
+    wiring = model.cell_wiring(str(path))
+    assert wiring == ["Cwire0 tail vref 42f", "Cwire1 xcell.mirror tail 1f"]
+
+
 def test_cell_wiring_needs_the_netlist(tmp_path):
     with pytest.raises(MeasureError):
         model.cell_wiring(str(tmp_path / "none.spice"))
