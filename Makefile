@@ -50,13 +50,14 @@ signoff: setup layout
 CROSSING_POINTS := "--corner slow" "--corner slow --at vdd=3.6" "--corner fast --at vdd=3.0" \
   "--corner slow_fast_passives" "--corner fast_slow_passives"
 
+# Every point runs even after a miss, and the target fails at the end if any run did.
 crossings: setup layout
-	@for bench in cell trim dc loop range psrr; do \
+	@status=0; for bench in cell trim dc loop range psrr; do \
 	  for point in $(CROSSING_POINTS); do \
 	    echo "signoff sim crossings/crossings.toml $$bench $$point"; \
-	    signoff sim crossings/crossings.toml $$bench $$point || exit 1; \
+	    signoff sim crossings/crossings.toml $$bench $$point || { echo "failed: $$bench $$point"; status=1; }; \
 	  done; \
-	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 # PLOTS
 # The response is drawn from the trim run of the last `make signoff`, the core from its GDS.
@@ -128,7 +129,7 @@ model-response:
 
 # RECORDS
 # Too long for CI, so run by hand and kept in the note Records of the filter. PARAMETERS names the
-# model's parameter set. The transistor records run at tt, code 6, on the extracted core.
+# model's parameter set. The transistor records run at tt, code 7, the code that typical trims to, on the extracted core.
 .PHONY: records records-transistors records-plots
 
 records: PARAMETERS ?= build/model/parameters_tt.txt

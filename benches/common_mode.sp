@@ -10,7 +10,7 @@ Common-mode range of one Rasbiq transconductor and the buffer at codes 0 and 15
 * probed without --schematic. Only the extracted core is renumbered.
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vref vref vbt n2 pd pdb core ; the real load on vbt
-Xcell vdd 0 vref vref held vbt vdd tail transconductor
+Xcell vdd 0 vref vref held vbt vdd cell_tail transconductor
 Vhold held 0 dc 1.65
 
 * BUFFER
@@ -32,7 +32,7 @@ foreach trim 0 15
   let supply = v(vdd)
   let reference = v(vref)
   let held = v(held)
-  let tail = v(xcell.tail)
+  let tail = v(cell_tail)
   let diode = v(xcell.mirror)
   let sink = v(xcell.sink1)
   let diode_pair_vgs = @n.xcell.xm1.nsg13_hv_pmos[vgs]

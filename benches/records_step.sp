@@ -4,9 +4,10 @@ Step response of Rasbiq through the whole chain
 .include adc.spice
 
 * RECORD
-* The step (in volts) rises in 1 ns at 50 us, once the start-up has settled.
+* The step (in volts) rises in 1 ns at 400 us, once the start-up and the quiet pair well have
+* settled.
 .param step=10m clocked=0
-.param edge=50u stop=80u
+.param edge=400u stop=430u
 .csparam step={step}
 .csparam clocked={clocked}
 .csparam edge={edge}
@@ -18,7 +19,14 @@ Vsig vsig 0 dc 1.65 pwl(0 0 {ramp} 1.65 {edge} 1.65 {edge + 1n} {1.65 + step})
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+* POWER-UP
+* pd is held high through the supply ramp and released at 20 us, as the datasheet recommends,
+* so the quiet pair well starts at vdd. After a power-up with pd low it settles for about 0.3 ms
+* and its drift lifts the floor of a long record. The harness's pd driver is left unconnected.
+Vwake wake_source 0 dc 0 pwl(0 0 {ramp} {vdd} 20u {vdd} 20.01u 0)
+Rwake wake_source wake 1k
+
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 wake vout rasbiq
 
 .control
 optran 1 1 1 0 0 0

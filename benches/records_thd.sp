@@ -5,10 +5,12 @@ Whole-chain THD of Rasbiq at one amplitude and frequency
 
 * RECORD
 * The amplitude is peak to peak, in volts. The tone starts at 40 us, once the start-up has
-* settled, and is analysed from 60 us over an even number of periods (the floor is read
-* halfway between harmonics), at least 100 us of them.
+* settled, and is analysed from 400 us over an even number of periods (the floor is read
+* halfway between harmonics), at least 100 us of them. The quiet pair well settles from the
+* wake-up at 20 us for some 0.3 ms at the microvolt level, which an earlier window would read
+* as a floor near -90 dBc.
 .param amplitude=60m frequency=20k
-.param onset=40u start=60u
+.param onset=40u start=400u
 .param periods={2*max(1, ceil(50u*frequency - 1e-6))}
 * The run goes 1 us past the last period, so rounding never cuts the window short.
 .param stop={start + periods/frequency + 1u}
@@ -24,7 +26,14 @@ Vsig vsig vsig_dc dc 0 sin(0 {amplitude/2} {frequency} {onset})
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+* POWER-UP
+* pd is held high through the supply ramp and released at 20 us, as the datasheet recommends,
+* so the quiet pair well starts at vdd. After a power-up with pd low it settles for about 0.3 ms
+* and its drift lifts the floor of a long record. The harness's pd driver is left unconnected.
+Vwake wake_source 0 dc 0 pwl(0 0 {ramp} {vdd} 20u {vdd} 20.01u 0)
+Rwake wake_source wake 1k
+
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 wake vout rasbiq
 
 .control
 optran 1 1 1 0 0 0

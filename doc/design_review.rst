@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. A review of the drawn core and of the IP in use added F4 to F12, and a review of the plan beyond the specification (input range, power-down, the bias and buffer drawn, the assembled IP and the fourth-order variant) added R14 to R18. Each finding below is folded into the design or stands in signoff/pending, eases no limit, and has a test or run that covers it.
+The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. A review of the drawn core and of the IP in use added F4 to F12, a review of the plan beyond the specification (input range, power-down, the bias and buffer drawn, the assembled IP and the fourth-order variant) added R14 to R18, a review of the IP with its filtered pair wells added F13 and F14, and a review of the quiet-well plan added R19 and R20. Each finding below is folded into the design or stands in signoff/pending, eases no limit, and has a test or run that covers it.
 
 Unless a row says otherwise, the results column of rows R1 to F3 gives what ``signoff run signoff/rasbiq.toml`` showed on 2026-12-25, before the changes that rows F4 to R18 caused (the design at commit 584e7a9), with the core drawn and extracted (capacitance of the wiring included) and the bias and buffer as schematic transistors with estimated wire loads. signoff labels every such row "met on the schematic", because two of its three cells are schematic; the core in those runs is the extracted one. Figures of the drawn core alone come from ``signoff run signoff/core.toml`` on the same day.
 
@@ -214,3 +214,41 @@ Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasb
      - Budget restated at 34 uA (112 uW) at tt and code 15.
      - Power row for rasbiq4.
      - Open; rasbiq4 is not built yet (signoff/pending).
+
+Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.toml`` (11 min 48 s) and ``signoff run signoff/core.toml`` of 2026-12-25 on the design with the quiet pair well, the core drawn and extracted and the bias and buffer schematic, and from the runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 20 22 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - F13
+     - The four pair wells sat on vdd through about 1 MOhm and 1.5 pF, a corner near 60 kHz, so in the band they followed vdd and the pairs' gate-to-body capacitance carried the ripple into n1 and n2. Worst rejection from 1 kHz to 200 kHz 40.1 dB (fast, 141 kHz) on the extracted core, while the rows at 1 kHz and 1 MHz passed.
+     - high
+     - GQ's and G3's wells are back on their own sources. G1's and G2's wells share one node held near vdd by six 0.3 by 10 um PMOS segments in triode with their gates on vbt (17 to 25 MOhm) into the 1.5 pF, a corner near 2 kHz. A diode-connected PMOS lifts the well at power-up (note Quiet pair well slow after power-up). The project row psrr_band holds the worst rejection from 1 kHz to 200 kHz at 50 dB at the nine points, and the stretch row psrr_band_aim at 57 dB.
+     - psrr bench at the nine points (psrr_band, psrr_band_aim); range rows; the planted fault swapped_pair_wells (G2's and GQ's wells swapped in the schematic and in layout/core.py), caught by range_low_leak.
+     - psrr_band 50.78 dB worst (fast 85 C, at 200 kHz), 54.8 dB at -40 C and 52.5 to 52.7 dB at 27 C; the same bench on the schematic core gives 54.3 dB worst, and the ideal-well figure of 57 dB is not reached. The shortfall on the extracted core comes from the drawn wiring: removing vbt's coupling in a copy of the extracted netlist was worth about 1.9 dB and the tails' (GQ's and G3's gate lines over their wells) about 1.7 dB. The rejection at 1 kHz is 70.3 dB and at 1 MHz 44.5 dB, against 46.8 dB before. The range stays at 1.547 to 1.781 V at slow 85 C. In the same run the fault moved the floor to 1.586 to 1.603 V at 85 C at the three corners, which range_low_leak catches. Met, short of the aim.
+   * - F14
+     - The records and the crossings described the design of commit 584e7a9.
+     - medium
+     - Both were rerun on the design with the quiet well, and the crossings now cover the range and rejection benches as well.
+     - ``make crossings``; ``make records-transistors``; ``make model-parameters records``.
+     - See the notes Crossings of the ranges and Records of the filter, which name their runs. Met.
+   * - R19
+     - A very high-impedance well sags at 85 C, where the wells' junction leakage (about 20 pA, not in any simulation) flows, and the range floor has 3 mV of margin.
+     - high
+     - The well's DC path is 40 to 60 nS, so 60 pA (three times the estimate) drops under 3 mV.
+     - The range bench draws 60 pA from the well node at 85 C at every corner: rows well_sag (at most 10 mV), range_low_leak and range_high_leak.
+     - well_sag 1.47 to 2.28 mV (worst fast 85 C); with the leak the range at slow 85 C is 1.547 to 1.781 V, within 0.1 mV of the run without it. Met.
+   * - R20
+     - A well with a corner far below 1 kHz settles for milliseconds after a wake-up or a power-up, and the range floor needs its body effect at once.
+     - medium
+     - A PMOS switch from vdd to the well, on while pd is high, starts every wake-up with the well at vdd. After a power-up with pd low the well comes up through the catch device and then the stack; the datasheet states the time and recommends pd high during power-up.
+     - Row wakeup_floor (powerdown bench at slow 85 C with the input at 1.55 V); the datasheet's power-up run (benches/powerup.sp, slow 85 C, input at 1.55 V, pd low).
+     - wakeup_floor 9.44 us (limit 20 us). After a power-up with pd low vout is back within 1 mV at the range floor after 257 us, and the well within 10 mV of vdd after 406 us (``make datasheet-runs``). Met.
+

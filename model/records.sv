@@ -12,10 +12,10 @@ module records;
   // SCHEDULE
   // The instants of the transistor decks, so that both records are read the same way.
   localparam real ONSET = 40e-6;         // s, tone starts
-  localparam real START = 60e-6;         // s, analysis starts
+  localparam real START = 400e-6;        // s, analysis starts
   localparam real SPAN = 100e-6;         // s, least analysis span
-  localparam real EDGE = 50e-6;          // s, step
-  localparam real STEP_STOP = 80e-6;     // s
+  localparam real EDGE = 400e-6;         // s, step
+  localparam real STEP_STOP = 430e-6;    // s
   localparam real TAIL = 1e-6;           // s past the analysis window, against rounding
 
   real        vdd, vss, vin, vref, iref, vout;

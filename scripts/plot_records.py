@@ -75,7 +75,7 @@ def main(arguments):
     parser.add_argument("records")
     parser.add_argument("output")
     parser.add_argument("--sources", default="transistors,model")
-    parser.add_argument("--title", default="Records at tt, 3.3 V, 27 C, code 6 (scripts/plot_records.py)")
+    parser.add_argument("--title", default="Records at tt, 3.3 V, 27 C, code 7 (scripts/plot_records.py)")
     options = parser.parse_args(arguments)
     sources = options.sources.split(",")
     if not sources or any(source not in STYLES for source in sources):

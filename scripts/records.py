@@ -27,7 +27,7 @@ LEVEL_SPAN_S = 10e-6              # averaged for the levels before and after a s
 PARALLEL_RUNS = 3
 
 # The transistor records run at tt on the code that typical trims to.
-CODE = 6
+CODE = 7
 AMPLITUDES_VPP = [0.06, 0.1, 0.14, 0.18, 0.22, 0.26]
 FREQUENCIES_HZ = [1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3]
 TONE_HZ = 20e3

@@ -14,61 +14,76 @@ Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13
  iref, trim[3:0], pd --->[bias]---> tails of G1, G2, GQ and G3; bias of the buffer
 ```
 
-Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-integrator loop. Each mirror is sized so that its diode node rests at 1.65 V at typical, where the loop holds every integrator output, so a cell has no systematic offset there. G3 and GQ face the same way, so their residuals cancel at n1 and only G1 and G2 reach the output. A 4-bit trim of the tail current sets the corner at each process corner. A two-stage Miller buffer drives the ADC's sampling switch. The pin pd powers the IP down to a fraction of a nanoampere, and it wakes in about 10 us.
+Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-integrator loop. Each mirror is sized so that its diode node rests at 1.65 V at typical, where the loop holds every integrator output, so a cell has no systematic offset there. G3 and GQ face the same way, so their residuals cancel at n1 and only G1 and G2 reach the output. G1's and G2's pairs sit on a quiet n-well held near vdd, whose body effect widens the DC input range without carrying the supply into the band. A 4-bit trim of the tail current sets the corner at each process corner. A two-stage Miller buffer drives the ADC's sampling switch. The pin pd powers the IP down to a fraction of a nanoampere, and it wakes in about 10 us.
 
 ![Trim bench at typical](doc/response_tt.png)
 
 ## Results
 
-All figures come from `signoff run signoff/rasbiq.toml` and `signoff run signoff/core.toml` of 2026-12-25, the runs that .ci/run makes on a fresh clone. The core (four transconductors, the tail array, the power-down switches, the pair-well filter and the capacitor array) is drawn and simulated as extracted from its GDS, with the capacitance of its wiring; the bias and the buffer are schematic transistors with estimated wire loads. signoff's own tables label these rows "met on the schematic" because two of the three blocks are schematic, so the column below says which blocks were extracted. The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks.
+All figures come from `signoff run signoff/rasbiq.toml` and `signoff run signoff/core.toml` of 2026-12-25, the runs that .ci/run makes on a fresh clone. The core (four transconductors, the tail array, the power-down switches, the quiet pair well and the capacitor array) is drawn and simulated as extracted from its GDS, with the capacitance of its wiring; the bias and the buffer are schematic transistors with estimated wire loads. signoff's own tables label these rows "met on the schematic" because two of the three blocks are schematic, so the column below says which blocks were extracted. The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks.
 
 | row | limit | worst | where | blocks extracted | status |
 |---|---|---|---|---|---|
-| corner_frequency | 190 to 210 kHz | 195.9 kHz (range 195.9 to 203.8) | tt -40 C, code 3 | core | met |
-| dc_gain | 0 +- 0.5 dB | -0.004 dB | fast, code 15 | core | met |
+| corner_frequency | 190 to 210 kHz | 194.9 kHz (range 194.9 to 203.0) | tt -40 C, code 3 | core | met |
+| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | core | met |
 | offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | core | met |
-| offset_sigma | at most 3 mV | 1.46 mV | tt, 30 samples | core | met |
-| thd | at most -35 dBc | -52.0 dBc | slow, code 0 | core | met |
+| offset_sigma | at most 3 mV | 1.49 mV | tt, 30 samples | core | met |
+| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | core | met |
 | phase_margin | at least 55 deg | 60.5 deg | fast, switch closed | core | met |
-| power | at most 150 uW | 89.9 uW | tt, code 15 | core | met |
-| function_typical | 0 +- 0.2 dB | +0.0005 dB | tt | core | met |
-| function | 0 +- 0.5 dB | -0.011 dB | slow, code 0 | core | met |
-| startup | +- 10 mV | -0.095 mV | slow | core | met |
-| model_agreement | +- 3 % | +0.49 % (+0.33 to +0.49) | slow, code 6 | core (the one-cell run carries its drawn wiring) | met, model against transistors |
-| noise (stretch) | at most 150 uVrms | 69.3 uVrms | fast | core | met, estimated from .noise |
-| psrr (stretch) | at least 40 dB | 70.7 dB | fast | core | met |
+| power | at most 150 uW | 90.0 uW | tt, code 15 | core | met |
+| function_typical | 0 +- 0.2 dB | -0.010 dB | tt | core | met |
+| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | core | met |
+| startup | +- 10 mV | +0.21 mV | fast | core | met |
+| model_agreement | +- 3 % | +1.25 % (-1.20 to +1.25) | slow, code 6 | core (the one-cell run carries its drawn wiring) | met, model against transistors |
+| noise (stretch) | at most 150 uVrms | 70.5 uVrms | fast | core | met, estimated from .noise |
+| psrr (stretch) | at least 40 dB | 70.3 dB | fast | core | met |
 
-The offset sigma fell from 2.06 mV to 1.46 mV with the degenerated buffer mirror (Design review, R14). The supply rejection at 1 kHz fell from 96 dB to 71 dB, because the pairs' wells now follow vdd below the filter's corner (note Pair wells on vdd carried the supply).
+The quiet pair well (Design review, F13) moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q, because GQ's and G3's gate capacitance no longer loads n1 towards the well, so the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to -1.20 to +1.25 %, because the model gives all four cells the parameters of one cell (G3, now with its well on its source), while G1 and G2 sit on the quiet well. The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
 
-The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the rejection at 1 MHz and power-down.
+The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage and power-down.
 
 | project row | limit | worst | where | blocks extracted | status |
 |---|---|---|---|---|---|
-| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.188 dB (range -0.316 to -0.188) | fast 27 C | core | met |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 195.9 kHz | tt -40 C, code 3 | core | met |
+| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.420 dB (range -0.420 to -0.285) | slow -40 C | core | met |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 kHz | tt -40 C, code 3 | core | met |
 | trim_code_inside | codes 1 to 14 | code 1 at fast -40 C, code 14 at slow 85 C | | core | met |
 | offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | core | met |
-| peaking | at most 0.2 dB | 0.005 dB | tt 27 C | core | met |
+| peaking | at most 0.2 dB | 0 dB | tt 27 C | core | met |
 | operating_point (worst vout - vin over the 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | core | met |
 | cell_gain (one transconductor at code 15) | at least 650 | 1739 | slow 85 C | none, the cell under test is schematic | met |
 | gain_margin (buffer loop, switch open and closed) | at least 10 dB | 13.8 dB | slow, switch open | core | met |
-| dc_gain_samples (each of the 30 samples) | 0 +- 0.5 dB | +0.109 dB | tt -40 C, sample 24 | core | met |
-| dc_gain_sigma (stretch, our aim) | at most 0.06 dB | 0.048 dB | tt -40 C | core | met |
-| model_shape (the model's own gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.122 dB (range -0.263 to -0.122) | fast, code 6 | core, read by the model bench | met, model |
+| dc_gain_samples (each of the 30 samples) | 0 +- 0.5 dB | +0.091 dB | tt -40 C, sample 17 | core | met |
+| dc_gain_sigma (stretch, our aim) | at most 0.06 dB | 0.045 dB | tt -40 C | core | met |
+| model_shape (the model's own gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.369 dB (range -0.369 to -0.288) | slow, code 6 | core, read by the model bench | met, model |
 | range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.547 V | slow 85 C, code 14 | core | met |
-| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.782 V | slow 85 C, code 14 | core | met |
-| psrr_1mhz (supply rejection at 1 MHz; our aim 50 dB) | at least 40 dB | 46.8 dB | fast | core | met, short of the aim |
-| pd_current (from vdd with pd high, reference output included) | at most 20 nA | 0.46 nA | fast 85 C | core | met |
-| pd_current_aim (stretch) | at most 5 nA | 0.46 nA | fast 85 C | core | met |
-| wakeup (pd falling to vout within 1 mV) | at most 20 us | 10.6 us | slow -40 C, code 6 | core | met |
+| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 V | slow 85 C, code 14 | core | met |
+| well_sag (quiet well below vdd with 60 pA drawn from it, 85 C) | at most 10 mV | 2.28 mV | fast 85 C | core | met |
+| range_low_leak (the floor with 60 pA drawn from the well) | at most 1.55 V | 1.547 V | slow 85 C | core | met |
+| range_high_leak (the ceiling with 60 pA drawn from the well) | at least 1.75 V | 1.781 V | slow 85 C | core | met |
+| psrr_band (worst supply rejection from 1 kHz to 200 kHz) | at least 50 dB | 50.8 dB | fast 85 C, at 200 kHz | core | met |
+| psrr_band_aim (stretch) | at least 57 dB | 50.8 dB | fast 85 C | core | missed, printed |
+| psrr_1mhz (supply rejection at 1 MHz; our aim 50 dB) | at least 40 dB | 44.5 dB | slow | core | met, short of the aim |
+| pd_current (from vdd with pd high, reference output included) | at most 20 nA | 0.33 nA | fast 85 C | core | met |
+| pd_current_aim (stretch) | at most 5 nA | 0.33 nA | fast 85 C | core | met |
+| wakeup (pd falling to vout within 1 mV) | at most 20 us | 10.4 us | tt -40 C, code 3 | core | met |
+| wakeup_floor (the same with the input at 1.55 V) | at most 20 us | 9.44 us | slow 85 C, code 14 | core | met |
 | pd_vout_leak (vout forced to 0.3 and 3.0 V in power-down) | at most 1 nA | 0.36 nA | fast 85 C | core | met |
-| pd_toggle_gain (20 kHz gain after a second wake-up, against never asleep) | 0 +- 0.05 dB | +0.0001 dB | slow | core | met |
-| pd_toggle_thd (the same for THD) | 0 +- 3 dB | -0.028 dB | slow | core | met |
+| pd_toggle_gain (20 kHz gain after a second wake-up, against never asleep) | 0 +- 0.05 dB | -0.0033 dB | slow | core | met |
+| pd_toggle_thd (the same for THD) | 0 +- 3 dB | +0.77 dB | fast | core | met |
 | core_offset (core alone, tails at the top code; signoff/core.toml) | +- 2 mV | -0.52 mV | slow 85 C | core | met |
 
-The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Three planted faults are caught in the rasbiq run on the extracted core: a trim bench that loses its convergence aids and falls back to a transient operating point (caught by operating_point, 1640 to 1642 mV), three C2 units wired to n1 in both the schematic and layout/core.py (caught by butterworth_shape, +1.48 to +1.77 dB), and the two capacitor groups wired to each other's node, again in both (caught in the model by model_shape, +4.67 to +5.69 dB at the three corners). The core run catches a mirror gate line drawn one segment short by LVS.
+The in-band rejection is 54.3 dB worst on the schematic core and 50.8 dB on the extracted one, short of the 57 dB that a well held by an ideal source gives. The loss on the extracted core comes from wiring on vbt and on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
 
-The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run once with `make crossings` on the design before the input range and power-down work; the note Crossings of the ranges (doc/) records them, and they have not been run again since. What is not built yet stands in signoff/pending.
+The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted core:
+
+- a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point (1629 to 1635 mV);
+- three C2 units wired to n1 in both the schematic and layout/core.py, caught by butterworth_shape (+1.35 to +1.71 dB);
+- the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape (+4.49 to +5.77 dB at the three corners);
+- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak (FAULT_FLOOR at 85 C).
+
+The core run catches a mirror gate line drawn one segment short by LVS.
+
+The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with the quiet well; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
 
 ## The drawn core
 
@@ -80,10 +95,10 @@ layout/core.py draws the flat cell `core` with the kit's PCells, 132.32 um by 22
 - four bands, one a transconductor, each an input pair drawn as dummy AABBBBAA dummy (four 7.5 um fingers a side, the row ending in the tail diffusion, dummies wholly on the tail) in its own n-well over its mirror. The n-wells of G1 and G2 are on the quiet well net, and those of GQ and G3 are tied to their own tail through both dummies' outer strips. The mirror row holds a dummy on vss at each end and the two four-segment stacks in the order 4d 3c 3b 4a 3a 4b 4c 3d, so each stack level's diode and output segments sit mirrored about the row's centre, between substrate ties;
 - the four power-down hold switches (n1 and n2 to vref) beside the lowest band, under the n1 and n2 columns;
 - the eight tail halves in one common-centroid array G1 G2 GQ G3 G3 GQ G2 G1 between two dummies on vdd, in an n-well at vdd, on top;
-- at the right end of the tail array, the pair-well filter: the six 10 um PMOS segments on vbt in one column, in an n-well of their own on vdd, with the well reset switch beside the column's well end. pdb reaches the switch on Metal5 between the tail columns, off the pair wells;
+- at the right end of the tail array, the quiet well's bias: the six 10 um PMOS segments on vbt in one column, in an n-well of their own on vdd, with the well reset switch beside the column's well end and the power-up catch above the switch. pdb reaches the switch on Metal5 between the tail columns, off the pair wells;
 - over band G1's left end and the tail array's left dummy, the well's 1.5 pF MIM. G1's and G2's wells meet it through a spine on the left side, away from n1 and n2, and the filter's well end drops onto G1's well tie.
 
-n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 76 devices and 8 ports in LVS and extracts 957.7 fF of wiring. layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
+n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 77 devices and 8 ports in LVS and extracts 958.2 fF of wiring. layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
 
 ## The model
 
@@ -93,11 +108,13 @@ The model bench (benches/model.py, the command bench `model`) writes that set fr
 
 | corner | code | transistors | model | f3db_err_pct | model gain at 100 kHz | transistors' gain at 100 kHz |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 7 | 203.97 kHz | 204.63 kHz | +0.33 % | -0.185 dB | -0.245 dB |
-| slow, -40 C | 6 | 201.38 kHz | 202.38 kHz | +0.49 % | -0.263 dB | -0.316 dB |
-| fast, 85 C | 6 | 198.23 kHz | 198.96 kHz | +0.37 % | -0.122 dB | -0.199 dB |
+| tt, 27 C | 7 | 203.17 kHz | 203.53 kHz | +0.18 % | -0.312 dB | -0.342 dB |
+| slow, -40 C | 6 | 200.41 kHz | 202.91 kHz | +1.25 % | -0.369 dB | -0.420 dB |
+| fast, 85 C | 6 | 197.62 kHz | 195.25 kHz | -1.20 % | -0.288 dB | -0.285 dB |
 
-These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. Those records were taken on 2026-12-25 on the design before the input range and power-down work (commit 584e7a9) and were not run again. In them (tt, code 6, extracted core against the model) the model carries the third harmonic within 1 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
+The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well, whose body effect moves their gm by up to 2% against G3's, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell would close it.
+
+These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range and power-down, the common-mode range at the nine points, f0 against temperature and supply at one code, and the error budget. `make datasheet-runs` makes its tables and plots.
 

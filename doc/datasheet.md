@@ -2,9 +2,11 @@
 
 Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13G2 with a 200 kHz corner. It takes a single-ended signal at 1.65 V from a sensor buffer and drives the sampling switch and 2 pF of a SAR ADC. Four identical transconductors (a PMOS pair on an NMOS mirror load) and two capacitors form a two-integrator loop, and a two-stage Miller buffer drives the output. A 4-bit code trims the tail current, and with it the corner, at each process corner and temperature. The offset is not trimmed. Each mirror's diode node sits near 1.65 V, where the loop holds the integrator outputs, and the two cells on n1 carry equal residuals that cancel.
 
-The pin pd powers the IP down. It opens the reference pin and parks it at vdd, so a PMOS reference source upstream stops too, turns every bias line off, leaves vout at high impedance, and holds both integrating nodes at vref, so the filter wakes from its operating point.
+G1's and G2's input pairs sit on a quiet n-well that a long PMOS holds near vdd at DC, with a 1.5 pF capacitor that filters the supply from about 2 kHz up. Their body effect widens the DC input range, and the well does not carry the supply into the band. GQ's and G3's wells sit on their own sources, because their inputs rest at vref and n1.
 
-Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. The core (the four transconductors, the tail array, the power-down switches, the pair-well filter and the capacitor array) is drawn, and the figures below were simulated on the netlist extracted from its GDS, with the bias block and the buffer as schematic transistors.
+The pin pd powers the IP down. It opens the reference pin and parks it at vdd, so a PMOS reference source upstream stops too, turns every bias line off, leaves vout at high impedance, and holds both integrating nodes at vref and the quiet well at vdd, so the filter wakes from its operating point.
+
+Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. The core (the four transconductors, the tail array, the power-down switches, the quiet well and its bias, and the capacitor array) is drawn, and the figures below were simulated on the netlist extracted from its GDS, with the bias block and the buffer as schematic transistors.
 
 ## Pins
 
@@ -15,7 +17,7 @@ Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. The c
 | vref | input | 1.65 V reference, drives MOS gates only (the benches feed it through 1 kOhm) |
 | iref | input | 1 uA sunk by the IP; the pin sits at 1.27 V (fast, 85 C) to 1.71 V (slow, -40 C), the same at codes 0 and 15 |
 | trim[3:0] | input | static bias-trim code at vdd CMOS levels, drives switch gates only and must be driven; typical trims to code 7 |
-| pd | input | power-down, active high, at vdd CMOS levels; drives gates only and must be driven |
+| pd | input | power-down, active high, at vdd CMOS levels; drives gates only and must be driven; best held high during power-up (see Power-up) |
 | vout | output | drives the ADC's sampling switch and its 2 pF cap_cmim |
 
 The iref pin voltages come from the common-mode run below. A current source feeding iref from vdd must therefore work with 1.29 V across it at 3.0 V and -40 C.
@@ -37,51 +39,57 @@ The runs behind every figure:
 
 | run | command | date | blocks extracted |
 |---|---|---|---|
-| sign-off | `signoff run signoff/rasbiq.toml` (8 min 38 s) | 2026-12-25 | core; bias and buffer schematic |
-| power-down | `signoff sim signoff/rasbiq.toml powerdown --corner tt,slow,fast --at temp=-40,27,85` (the bench of the sign-off run) | 2026-12-25 | core; bias and buffer schematic |
+| sign-off | `signoff run signoff/rasbiq.toml` (11 min 48 s) | 2026-12-25 | core; bias and buffer schematic |
 | core | `signoff run signoff/core.toml` | 2026-12-25 | core alone |
-| datasheet | `make datasheet-runs` (8 min 21 s) | 2026-12-25 | core; bias and buffer schematic; the one-cell runs are schematic |
-| records | `make records-transistors`, `make model-parameters records` | 2026-12-25, on the design before the input range and power-down work (commit 584e7a9) | core (transistors); model |
+| datasheet | `make datasheet-runs` (18 min 49 s) | 2026-12-25 | core; bias and buffer schematic; the one-cell runs are schematic |
+| rejection curves | `make psrr-plot`, against the same bench run in a checkout of commit fd04f5e | 2026-12-25 | core of each design; bias and buffer schematic |
+| records | `make records-transistors`, `make model-parameters records` | 2026-12-25 | core (transistors); model |
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. signoff's own tables call every row of the sign-off run "met on the schematic" because the bias and buffer are schematic; the column below says what was extracted.
 
 | row | limit | figure | where | run | source |
 |---|---|---|---|---|---|
-| corner_frequency | 190 to 210 kHz | 195.9 to 203.8 kHz | worst tt -40 C, code 3 | sign-off | core extracted |
-| dc_gain | 0 +- 0.5 dB | -0.004 dB | fast, code 15 | sign-off | core extracted |
+| corner_frequency | 190 to 210 kHz | 194.9 to 203.0 kHz | worst tt -40 C, code 3 | sign-off | core extracted |
+| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | sign-off | core extracted |
 | offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | sign-off | core extracted |
-| offset_sigma | at most 3 mV | 1.46 mV | tt, 30 samples | sign-off | core extracted |
-| thd | at most -35 dBc | -52.0 dBc | slow, code 0 | sign-off | core extracted |
+| offset_sigma | at most 3 mV | 1.49 mV | tt, 30 samples | sign-off | core extracted |
+| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | sign-off | core extracted |
 | phase_margin | at least 55 deg | 60.5 deg | fast, switch closed | sign-off | core extracted |
-| power | at most 150 uW | 89.9 uW | tt, code 15 | sign-off | core extracted |
-| function_typical | 0 +- 0.2 dB | +0.0005 dB | tt | sign-off | core extracted |
-| function | 0 +- 0.5 dB | -0.011 dB | slow, code 0 | sign-off | core extracted |
-| startup | +- 10 mV | -0.095 mV | slow | sign-off | core extracted |
-| model_agreement | +- 3 % | +0.33 to +0.49 % | slow | sign-off | model against core extracted |
-| noise (stretch) | at most 150 uVrms | 50.7 to 69.3 uVrms | fast | sign-off | core extracted, estimated from .noise |
-| psrr (stretch) | at least 40 dB | 70.7 dB | fast | sign-off | core extracted |
+| power | at most 150 uW | 90.0 uW | tt, code 15 | sign-off | core extracted |
+| function_typical | 0 +- 0.2 dB | -0.010 dB | tt | sign-off | core extracted |
+| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | sign-off | core extracted |
+| startup | +- 10 mV | +0.21 mV | fast | sign-off | core extracted |
+| model_agreement | +- 3 % | -1.20 to +1.25 % | slow | sign-off | model against core extracted |
+| noise (stretch) | at most 150 uVrms | 51.1 to 70.5 uVrms | fast | sign-off | core extracted, estimated from .noise |
+| psrr (stretch) | at least 40 dB | 70.3 dB | fast | sign-off | core extracted |
 | core_offset | +- 2 mV | -0.52 mV | slow 85 C, tails at code 15 | core | core extracted |
 | cell_gain | at least 650 | 1739 | slow 85 C, code 15 | sign-off | schematic cell |
-| model_shape | -0.56 to 0.04 dB | -0.263 to -0.122 dB | fast | sign-off | model |
-| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.316 to -0.188 dB | fast 27 C | sign-off | core extracted |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 195.9 to 203.8 kHz | tt -40 C | sign-off | core extracted |
+| model_shape | -0.56 to 0.04 dB | -0.369 to -0.288 dB | slow | sign-off | model |
+| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.420 to -0.285 dB | slow -40 C | sign-off | core extracted |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 to 203.0 kHz | tt -40 C | sign-off | core extracted |
 | trim_code_inside | codes 1 to 14 | codes 1 to 14 | fast -40 C, slow 85 C | sign-off | core extracted |
 | offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | sign-off | core extracted |
-| peaking | at most 0.2 dB | 0.005 dB | tt | sign-off | core extracted |
+| peaking | at most 0.2 dB | 0 dB | tt | sign-off | core extracted |
 | operating_point (worst vout - vin over 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | sign-off | core extracted |
 | gain_margin (buffer loop) | at least 10 dB | 13.8 dB | slow, switch open | sign-off | core extracted |
-| dc_gain_samples (each of 30 samples) | 0 +- 0.5 dB | +0.109 dB | tt -40 C, sample 24 | sign-off | core extracted |
-| dc_gain_sigma (stretch) | at most 0.06 dB | 0.039 to 0.048 dB | tt -40 C | sign-off | core extracted |
-| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.243 to 1.547 V | slow 85 C, code 14 | sign-off | core extracted |
-| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.782 to 1.888 V | slow 85 C, code 14 | sign-off | core extracted |
-| psrr_1mhz (our aim 50 dB) | at least 40 dB | 46.8 to 46.9 dB | fast | sign-off | core extracted |
-| pd_current (stretch aim 5 nA) | at most 20 nA | 0.13 to 0.46 nA | fast 85 C | power-down | core extracted |
-| wakeup | at most 20 us | 8.6 to 10.6 us | slow -40 C | power-down | core extracted |
-| pd_vout_leak | at most 1 nA | 0.16 to 0.36 nA | fast 85 C | power-down | core extracted |
-| pd_toggle_gain | 0 +- 0.05 dB | +0.0001 dB | slow | sign-off | core extracted |
-| pd_toggle_thd | 0 +- 3 dB | -0.028 dB | slow | sign-off | core extracted |
+| dc_gain_samples (each of 30 samples) | 0 +- 0.5 dB | +0.091 dB | tt -40 C, sample 17 | sign-off | core extracted |
+| dc_gain_sigma (stretch) | at most 0.06 dB | 0.038 to 0.045 dB | tt -40 C | sign-off | core extracted |
+| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.280 to 1.547 V | slow 85 C, code 14 | sign-off | core extracted |
+| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 to 1.879 V | slow 85 C, code 14 | sign-off | core extracted |
+| well_sag (60 pA drawn from the quiet well, 85 C) | at most 10 mV | 1.47 to 2.28 mV | fast 85 C | sign-off | core extracted |
+| range_low_leak | at most 1.55 V | 1.280 to 1.547 V | slow 85 C | sign-off | core extracted |
+| range_high_leak | at least 1.75 V | 1.781 to 1.879 V | slow 85 C | sign-off | core extracted |
+| psrr_band (worst from 1 kHz to 200 kHz) | at least 50 dB | 50.8 to 54.8 dB | fast 85 C | sign-off | core extracted |
+| psrr_band_aim (stretch) | at least 57 dB | 50.8 dB | fast 85 C | sign-off | core extracted, missed |
+| psrr_1mhz (our aim 50 dB) | at least 40 dB | 44.5 to 44.8 dB | slow | sign-off | core extracted |
+| pd_current (stretch aim 5 nA) | at most 20 nA | 0.07 to 0.33 nA | fast 85 C | sign-off | core extracted |
+| wakeup | at most 20 us | 8.7 to 10.4 us | tt -40 C | sign-off | core extracted |
+| wakeup_floor (input at 1.55 V) | at most 20 us | 9.44 us | slow 85 C | sign-off | core extracted |
+| pd_vout_leak | at most 1 nA | 0.16 to 0.36 nA | fast 85 C | sign-off | core extracted |
+| pd_toggle_gain | 0 +- 0.05 dB | -0.0033 dB | slow | sign-off | core extracted |
+| pd_toggle_thd | 0 +- 3 dB | +0.77 dB | fast | sign-off | core extracted |
 
-The rows from core_offset down are the project's own, which hold the design review's covering tests, the Butterworth shape, the DC input range, the rejection at 1 MHz and power-down. The power-down rows run in the sign-off run as well; their figures here come from the power-down run, which simulated the same bench on the same netlists.
+The rows from core_offset down are the project's own, which hold the design review's covering tests, the Butterworth shape, the DC input range with and without the quiet well's leakage, the supply rejection in the band and at 1 MHz, and power-down.
 
 ## DC input range
 
@@ -89,15 +97,42 @@ The range bench repeats the trim search, then sweeps vin in 2 mV steps from 1.65
 
 | point | code | floor | ceiling | point | code | floor | ceiling | point | code | floor | ceiling |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 3 | 1.416 | 1.854 | slow -40 C | 6 | 1.342 | 1.855 | fast -40 C | 1 | 1.451 | 1.862 |
-| tt 27 C | 7 | 1.332 | 1.876 | slow 27 C | 10 | 1.396 | 1.872 | fast 27 C | 4 | 1.366 | 1.878 |
-| tt 85 C | 10 | 1.433 | 1.870 | slow 85 C | 14 | 1.547 | 1.782 | fast 85 C | 6 | 1.243 | 1.888 |
+| tt -40 C | 3 | 1.421 | 1.851 | slow -40 C | 6 | 1.352 | 1.854 | fast -40 C | 1 | 1.454 | 1.855 |
+| tt 27 C | 7 | 1.287 | 1.872 | slow 27 C | 10 | 1.394 | 1.870 | fast 27 C | 4 | 1.377 | 1.871 |
+| tt 85 C | 10 | 1.433 | 1.866 | slow 85 C | 14 | 1.547 | 1.781 | fast 85 C | 6 | 1.280 | 1.879 |
 
-At both ends a diode-side pair device leaves saturation: G2's (gate n2) at the floor and G1's (gate vref) at the ceiling, because the mirror's diode node VK rises as the tail current steers into it. The pairs' n-wells sit on a filtered supply, so the body effect raises their VSG by about 0.1 V, which pushed the window at slow, 85 C from 1.60 to 1.72 V out to 1.547 to 1.782 V. Below the floor the loop lets go and vout falls towards 0.3 to 0.9 V until the input comes back.
+At both ends a diode-side pair device leaves saturation: G2's (gate n2) at the floor and G1's (gate vref) at the ceiling, because the mirror's diode node VK rises as the tail current steers into it. G1's and G2's wells sit on the quiet well near vdd, so the body effect raises their VSG by about 0.1 V, which pushed the window at slow, 85 C from 1.60 to 1.72 V (wells on the sources) out to 1.547 to 1.781 V. Below the floor the loop lets go and vout falls towards 0.3 to 0.9 V until the input comes back.
+
+The n-well junctions of the two pair wells leak about 20 pA to the substrate at 85 C by the kit's junction data, and no simulation carries them. With 60 pA drawn from the well node in the same bench, the well sits 1.47 to 2.28 mV below vdd at 85 C (worst fast) and the window at slow, 85 C moves by under 0.1 mV.
+
+## Supply rejection
+
+![Supply rejection at the three corners, before and after the quiet wells](psrr_corners.png)
+
+The psrr bench drives the supply through its 1 Ohm with an AC source, with the sampling switch closed. Worst rejection from 1 kHz to 200 kHz, sign-off run (core extracted):
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 54.6 dB | 52.7 dB | 51.0 dB |
+| slow | 54.8 dB | 52.7 dB | 51.0 dB |
+| fast | 54.3 dB | 52.5 dB | 50.8 dB |
+
+The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.4 dB at 1 kHz and 44.5 to 44.8 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. The ideal-well figure of 57 dB is not reached. On the schematic core the band's worst is 54.3 dB, and the drawn wiring on vbt and on GQ's and G3's tails costs the rest.
 
 ## Power-down
 
-pd high draws 0.13 to 0.46 nA from vdd, the PMOS reference's output device included, and vout leaks at most 0.36 nA with the pin forced to 0.3 or 3.0 V (power-down run, nine points, worst at fast 85 C). From pd falling, vout is within 1 mV of its settled value after 8.6 to 10.6 us, the longest at slow -40 C; vout is averaged over one ADC clock period for this, because each switch edge kicks it by up to 2 mV for some 20 ns. Before the buffer's bias filter (4 pF) was added, the same bench gave 5.7 to 7.7 us on the schematic core, so the filter accounts for a few microseconds of it. After a second wake-up the 20 kHz gain and THD equal those of a run that never slept within 0.00014 dB and 0.03 dB. The vref pin still feeds the core's off devices in power-down, about 19 pA a cell at fast, 85 C in a scratch run outside the project, and that current is not counted.
+pd high draws 0.07 to 0.33 nA from vdd, the PMOS reference's output device included, and vout leaks at most 0.36 nA with the pin forced to 0.3 or 3.0 V (sign-off run, nine points, worst at fast 85 C). From pd falling, vout is within 1 mV of its settled value after 8.7 to 10.4 us, the longest at tt -40 C, and after 9.4 us at slow 85 C with the input at 1.55 V, the floor of the range. vout is averaged over one ADC clock period for this, because each switch edge kicks it by up to 2 mV for some 20 ns. After a second wake-up the 20 kHz gain and THD equal those of a run that never slept within 0.0033 dB and 0.77 dB. The run that never slept powers up with pd low, so its quiet well is still settling while the tone is read. The vref pin still feeds the core's off devices in power-down, about 19 pA a cell at fast, 85 C in a scratch run outside the project on an earlier design, and that current is not counted.
+
+### Power-up
+
+In power-down a switch holds the quiet well at vdd, so every wake-up starts with the body effect in place. After a power-up with pd low the well has no such help. A diode-connected PMOS lifts it to within a threshold of vdd in microseconds, and the long PMOS brings it the rest of the way with its own time constant. Datasheet run (benches/powerup.sp, slow 85 C, 3.0 V, code 14, input at 1.55 V, pd low from the start):
+
+| quantity | time after the supply ramp starts |
+|---|---|
+| vout within 1 mV of its final value | 257 us |
+| well within 10 mV of vdd | 406 us |
+
+Until then a DC input near the floor of the range can be out of range. We recommend holding pd high during power-up and releasing it once the supply and iref are up, because then the well starts at vdd and the IP settles in the wake-up time above.
 
 ## Response at the nine trim points
 
@@ -107,15 +142,15 @@ The trim picks the code whose -3 dB point is nearest 200 kHz. Datasheet run, tri
 
 | point | f0 at code 7 (kHz) | trimmed code | trimmed f0 (kHz) | offset (mV) |
 |---|---|---|---|---|
-| tt -40 C | 239.2 | 3 | 195.9 | +0.058 |
-| tt 27 C | 203.8 | 7 | 203.8 | -0.008 |
-| tt 85 C | 180.1 | 10 | 203.1 | -0.123 |
-| slow -40 C | 210.4 | 6 | 201.3 | -0.057 |
-| slow 27 C | 178.6 | 10 | 201.0 | -0.177 |
-| slow 85 C | 157.3 | 14 | 202.0 | -0.442 |
-| fast -40 C | 273.5 | 1 | 196.5 | +0.155 |
-| fast 27 C | 234.2 | 4 | 202.1 | +0.146 |
-| fast 85 C | 207.5 | 6 | 198.2 | +0.124 |
+| tt -40 C | 238.1 | 3 | 194.9 | +0.058 |
+| tt 27 C | 203.0 | 7 | 203.0 | -0.008 |
+| tt 85 C | 179.5 | 10 | 202.5 | -0.123 |
+| slow -40 C | 209.3 | 6 | 200.4 | -0.057 |
+| slow 27 C | 177.9 | 10 | 200.2 | -0.177 |
+| slow 85 C | 156.7 | 14 | 201.2 | -0.442 |
+| fast -40 C | 272.4 | 1 | 195.7 | +0.155 |
+| fast 27 C | 233.4 | 4 | 201.4 | +0.146 |
+| fast 85 C | 206.8 | 6 | 197.6 | +0.124 |
 
 ## THD against amplitude
 
@@ -136,7 +171,7 @@ Transistors at tt, code 6, with the sampling switch held closed (records run on 
 
 ## Common-mode range
 
-One schematic transconductor sits on the real bias block at the code, with both inputs at 1.65 V, its output held at 1.65 V and its well on vdd (where the filtered well rests at DC), and the extracted core loads vbt. A buffer on the bias block follows 1.65 V beside it. The saturation voltages (VDSsat) and gate-source voltages (VGS, magnitudes) are the devices' own at that operating point.
+One schematic transconductor sits on the real bias block at the code, with both inputs at 1.65 V, its output held at 1.65 V and its well on vdd (where G1's and G2's quiet well rests at DC), and the extracted core loads vbt. GQ and G3 have their wells on their sources, which lowers their VGS and only raises their ceiling. A buffer on the bias block follows 1.65 V beside it. The saturation voltages (VDSsat) and gate-source voltages (VGS, magnitudes) are the devices' own at that operating point.
 
 | node | floor | ceiling |
 |---|---|---|
@@ -184,21 +219,21 @@ Typical (tt, 3.3 V) at code 7.
 
 | temp (C) | f0 (kHz) | against 27 C (%) | best code | exponent | iref / iref(27 C) to hold f0 | PTAT ratio | f0 error with a PTAT iref (%) |
 |---|---|---|---|---|---|---|---|
-| -40 | 239.2 | +17.3 | 3 | 0.638 | 0.778 | 0.777 | -0.1 |
-| 0 | 216.9 | +6.4 | 5 | 0.653 | 0.909 | 0.910 | +0.1 |
-| 27 | 203.8 | +0.0 | 7 | 0.661 | 1.000 | 1.000 | +0.0 |
-| 55 | 191.7 | -6.0 | 8 | 0.668 | 1.096 | 1.093 | -0.2 |
-| 85 | 180.1 | -11.6 | 10 | 0.675 | 1.201 | 1.193 | -0.5 |
+| -40 | 238.1 | +17.3 | 3 | 0.639 | 0.779 | 0.777 | -0.2 |
+| 0 | 216.0 | +6.4 | 5 | 0.653 | 0.910 | 0.910 | +0.0 |
+| 27 | 203.0 | +0.0 | 7 | 0.660 | 1.000 | 1.000 | +0.0 |
+| 55 | 191.0 | -5.9 | 8 | 0.668 | 1.096 | 1.093 | -0.1 |
+| 85 | 179.5 | -11.6 | 10 | 0.674 | 1.200 | 1.193 | -0.4 |
 
 Typical (tt, 27 C) at code 7.
 
 | vdd (V) | f0 (kHz) | against 3.3 V (%) | best code |
 |---|---|---|---|
-| 3.0 | 202.7 | -0.55 | 7 |
-| 3.3 | 203.8 | +0.00 | 7 |
-| 3.6 | 204.5 | +0.34 | 6 |
+| 3.0 | 202.0 | -0.52 | 7 |
+| 3.3 | 203.0 | +0.00 | 7 |
+| 3.6 | 203.6 | +0.30 | 7 |
 
-A part trimmed once at 27 C therefore runs 17% fast at -40 C and 12% slow at 85 C, outside 190 to 210 kHz. To hold f0, iref must rise with temperature as (f0(27 C)/f0(T))^(1/n), where n is the slope of log f0 against log tail current over the 16 codes. The table's last columns compare that iref with a current proportional to absolute temperature and give the f0 error such a current would leave. That error rests on the exponent and was not simulated. Otherwise the trim code must follow temperature, as the best codes show.
+A part trimmed once at 27 C therefore runs 17% fast at -40 C and 12% slow at 85 C (datasheet run), outside 190 to 210 kHz. To hold f0, iref must rise with temperature as (f0(27 C)/f0(T))^(1/n), where n is the slope of log f0 against log tail current over the 16 codes. The table's last columns compare that iref with a current proportional to absolute temperature and give the f0 error such a current would leave. That error rests on the exponent and was not simulated. Otherwise the trim code must follow temperature, as the best codes show.
 
 The trim bench's operating point failed at tt and 0 C at 14 of its 16 codes in an earlier design (note Trim bench operating point at 0 C), so the temperature runs above use a copy of the trim deck with a .nodeset of n1, n2 and vout at 1.65 V (benches/drift.sp).
 
@@ -212,22 +247,22 @@ Diode node of each cell in the loop against 1.65 V, and one cell's gain (schemat
 
 | point | code | A | e G1 (mV) | e G2 (mV) | e GQ (mV) | e G3 (mV) | n1 - 1.65 V (mV) |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 3 | 3425 | -186 | -186 | -186 | -186 | -0.055 |
-| tt 27 C | 7 | 2695 | +9 | +9 | +9 | +9 | +0.003 |
-| tt 85 C | 10 | 2162 | +196 | +196 | +196 | +196 | +0.091 |
-| slow -40 C | 6 | 3132 | -24 | -25 | -25 | -25 | -0.008 |
-| slow 27 C | 10 | 2437 | +180 | +180 | +180 | +180 | +0.075 |
-| slow 85 C | 14 | 1809 | +414 | +416 | +415 | +415 | +0.234 |
-| fast -40 C | 1 | 3642 | -321 | -322 | -321 | -321 | -0.091 |
-| fast 27 C | 4 | 2953 | -169 | -169 | -169 | -169 | -0.058 |
-| fast 85 C | 6 | 2484 | -32 | -32 | -32 | -32 | -0.013 |
+| tt -40 C | 3 | 3425 | -186 | -186 | -185 | -185 | -0.060 |
+| tt 27 C | 7 | 2695 | +9 | +9 | +10 | +10 | +0.004 |
+| tt 85 C | 10 | 2162 | +196 | +196 | +197 | +197 | +0.117 |
+| slow -40 C | 6 | 3132 | -24 | -25 | -24 | -24 | -0.008 |
+| slow 27 C | 10 | 2437 | +180 | +180 | +181 | +181 | +0.084 |
+| slow 85 C | 14 | 1809 | +414 | +416 | +416 | +416 | +0.292 |
+| fast -40 C | 1 | 3642 | -321 | -322 | -321 | -321 | -0.101 |
+| fast 27 C | 4 | 2953 | -169 | -169 | -168 | -168 | -0.069 |
+| fast 85 C | 6 | 2484 | -32 | -32 | -32 | -32 | -0.017 |
 
 Output offset by source (mV).
 
 | point | code | G1 | G2 | GQ | G3 | G3 + GQ | buffer | sum | operating point | trim bench |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt -40 C | 3 | +0.054 | +0.054 | +0.054 | -0.054 | +0.000 | -0.052 | +0.057 | +0.058 | +0.058 |
-| tt 27 C | 7 | -0.003 | -0.003 | -0.003 | +0.003 | +0.000 | -0.001 | -0.008 | -0.008 | -0.008 |
+| tt 27 C | 7 | -0.003 | -0.003 | -0.004 | +0.004 | +0.000 | -0.001 | -0.008 | -0.008 | -0.008 |
 | tt 85 C | 10 | -0.090 | -0.091 | -0.091 | +0.091 | +0.000 | +0.058 | -0.123 | -0.123 | -0.123 |
 | slow -40 C | 6 | +0.008 | +0.008 | +0.008 | -0.008 | +0.000 | -0.073 | -0.057 | -0.057 | -0.057 |
 | slow 27 C | 10 | -0.074 | -0.074 | -0.074 | +0.074 | +0.000 | -0.028 | -0.176 | -0.177 | -0.177 |
@@ -236,25 +271,25 @@ Output offset by source (mV).
 | fast 27 C | 4 | +0.057 | +0.057 | +0.057 | -0.057 | +0.000 | +0.031 | +0.145 | +0.146 | +0.146 |
 | fast 85 C | 6 | +0.013 | +0.013 | +0.013 | -0.013 | +0.000 | +0.098 | +0.124 | +0.124 | +0.124 |
 
-The diode nodes of G3 and GQ agree within 1 mV at every point, so their residuals cancel at the output. The worst offset, -0.44 mV at slow, 85 C, is under a quarter of the 2 mV limit.
+The diode nodes of G3 and GQ agree within 1 mV at every point, so their residuals cancel at the output, now that both wells sit on their own sources as well. G1's and G2's diode nodes, on the quiet well, stay within 1 mV of GQ's. The worst offset, -0.44 mV at slow, 85 C, is under a quarter of the 2 mV limit.
 
 ### Offset sigma by device group
 
-Datasheet run, with only one group's devices mismatched in each run (the kit's mm_ok switched off on the others, in copies of the netlists under build/; an rppd of the buffer or the bias block draws with its block). The power-down switches and the dummies fall in the groups by their type (a core NMOS with the mirrors, a core PMOS off vbt with the pairs); they carry no current in operation.
+Datasheet run, with only one group's devices mismatched in each run (the kit's mm_ok switched off on the others, in copies of the netlists under build/; an rppd of the buffer or the bias block draws with its block). The power-down switches, the dummies and the quiet well's devices fall in the groups by their type (a core NMOS with the mirrors, the long PMOS on vbt with the tails, any other core PMOS with the pairs); none of them carries signal current.
 
 tt 3.3 V 27 C, code 7, 30 samples with seeds 1 to 30. Bias and buffer schematic in both runs.
 
 | group | devices, core extracted | sigma, core extracted (mV) | devices, core schematic | sigma, core schematic (mV) |
 |---|---|---|---|---|
-| pairs | 44 | 0.775 | 10 | 0.673 |
-| mirrors | 42 | 1.097 | 34 | 0.929 |
-| tails | 8 | 0.002 | 8 | 0.002 |
+| pairs | 46 | 0.702 | 12 | 0.670 |
+| mirrors | 42 | 0.937 | 34 | 0.929 |
+| tails | 14 | 0.002 | 14 | 0.002 |
 | bias | 47 | 0.007 | 47 | 0.007 |
-| buffer | 20 | 0.766 | 20 | 0.766 |
-| root-sum-square of the groups |  | 1.546 |  | 1.379 |
-| every device at once | 161 | 1.460 | 119 | 1.578 |
+| buffer | 20 | 0.554 | 20 | 0.554 |
+| root-sum-square of the groups |  | 1.295 |  | 1.272 |
+| every device at once | 169 | 1.490 | 127 | 1.646 |
 
-The degenerated buffer mirror brought the buffer from 1.48 mV (core extracted) to 0.77 mV, below the 1.0 mV aim, and the mirrors of the four cells are now the largest group. A device with its mismatch off takes no random draw, so the others draw different values than in the run with every device, and each group's sigma is an estimate from its own 30 samples.
+The buffer's group reads 0.55 mV here, below the 1.0 mV aim, against 0.77 mV in the run on the design with all four wells filtered from vdd. The buffer did not change, so the step comes from the draws: the core's new devices change the order in which the netlist hands the 30 seeds' draws to the devices. The mirrors of the four cells are the largest group. A device with its mismatch off takes no random draw, so the others draw different values than in the run with every device, and each group's sigma is an estimate from its own 30 samples.
 
 ### f0 over the corners before and after trim
 
@@ -262,7 +297,7 @@ Datasheet run, trim bench at the nine points.
 
 |  | lowest (kHz) | highest (kHz) | highest / lowest | worst against 200 kHz (%) |
 |---|---|---|---|---|
-| before trim (code 7) | 157.3 | 273.5 | 1.739 | +36.8 |
-| after trim | 195.9 | 203.8 | 1.041 | -2.1 |
+| before trim (code 7) | 156.7 | 272.4 | 1.738 | +36.2 |
+| after trim | 194.9 | 203.0 | 1.042 | -2.5 |
 
-The trim brings every point within 2.1% of 200 kHz, inside the 3.8% that its widest step allows.
+The trim brings every point within 2.5% of 200 kHz, inside the 3.8% that its widest step allows.

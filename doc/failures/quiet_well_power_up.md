@@ -7,4 +7,4 @@ The first quiet well was the long PMOS stack alone (six 0.3 by 10 um segments fr
 The stack is in triode near the top, where it gives the 17 to 25 MOhm that the in-band rejection needs. Far from vdd it saturates, and with only about 0.15 V of overdrive from vbt it carries a few nanoamperes, so the well slews at about 2 mV/us. The pairs' source junctions to the well were forward biased meanwhile, and G1's and G2's operating points moved under the signal. The conductance at zero drop and the current in saturation are tied by the overdrive, so no sizing of the same stack fixes both.
 
 ## Fix
-A diode-connected minimum PMOS from vdd to the well (XMPU) lifts the well to within a threshold of vdd in microseconds and is off once the well is near vdd, so the in-band rejection is unchanged (54.3 dB worst on the schematic in both cases). In the same runs the well reached 2.48 V at 20 us, the gain at tt came to -0.013 dB and the THD at fast and code 15 to -67.6 dBc. The last threshold still settles with the stack's own time constant, so after a power-up with pd low the range floor returns in about 0.2 ms at slow, 85 C. The datasheet states it and recommends pd high during power-up, when the reset switch holds the well at vdd.
+A diode-connected minimum PMOS from vdd to the well (XMPU) lifts the well to within a threshold of vdd in microseconds and is off once the well is near vdd, so the in-band rejection is unchanged (54.3 dB worst on the schematic in both cases). In the same runs the well reached 2.48 V at 20 us, the gain at tt came to -0.013 dB and the THD at fast and code 15 to -67.6 dBc. The last threshold still settles with the stack's own time constant, so after a power-up with pd low the range floor returns after 257 us at slow, 85 C (power-up run of `make datasheet-runs`). The datasheet states it and recommends pd high during power-up, when the reset switch holds the well at vdd.
