@@ -114,7 +114,7 @@ The model bench (benches/model.py, the command bench `model`) writes that set fr
 
 The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well, whose body effect moves their gm by up to 2% against G3's, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell would close it.
 
-These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
+These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range and power-down, the common-mode range at the nine points, f0 against temperature and supply at one code, and the error budget. `make datasheet-runs` makes its tables and plots.
 

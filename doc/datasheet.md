@@ -29,7 +29,7 @@ The iref pin voltages come from the common-mode run below. A current source feed
 | supply | 3.0 to 3.6 V |
 | temperature | -40 to 85 C |
 | input common mode | 1.65 V; the DC input range and the common-mode table below give the margins |
-| input signal | 60 mVpp nominal; 1% THD at 188 mVpp (tt, 20 kHz, records of the design at commit 584e7a9) |
+| input signal | 60 mVpp nominal; 1% THD at 211 mVpp (tt, 20 kHz, records run) |
 | reference current | 1 uA |
 | load | sg13_hv transmission gate into 2 pF, clocked at 1 MS/s with a 500 ns acquisition |
 
@@ -156,7 +156,7 @@ The trim picks the code whose -3 dB point is nearest 200 kHz. Datasheet run, tri
 
 ![THD against amplitude](thd_amplitude.png)
 
-These records were taken on the design before the input range and power-down work (commit 584e7a9: pair wells on the sources, eleven C2 units, the earlier buffer) and were not run again. At 20 kHz, tt and code 6, the THD was -59.7 dBc at 60 mVpp and reached 1% at 188 mVpp on the transistors (186 mVpp in the model). Against the input-referred noise at tt then (66.9 uVrms, 1 Hz to 200 kHz) that gave a dynamic range of 59.9 dB. The note Records of the filter gives the sweeps against amplitude and frequency on both.
+Records run at tt and code 7 (the records take the recommended power-up, pd high until 20 us). At 20 kHz the THD is -60.9 dBc at 60 mVpp and reaches 1% at 211 mVpp on the transistors (209 mVpp in the model). Against the input-referred noise at tt (61.8 uVrms, 1 Hz to 200 kHz) that gives a dynamic range of 61.6 dB. The note Records of the filter gives the sweeps against amplitude and frequency on both.
 
 ## Step
 
@@ -164,10 +164,10 @@ These records were taken on the design before the input range and power-down wor
 
 | step | overshoot | settling to 0.1% |
 |---|---|---|
-| 10 mV | 5.2% | 8.8 us |
-| 60 mV | 4.3% | 9.0 us |
+| 10 mV | 3.6% | 7.8 us |
+| 60 mV | 3.1% | 6.3 us |
 
-Transistors at tt, code 6, with the sampling switch held closed (records run on the design of commit 584e7a9, not run again). With the ADC clocked, each switch edge kicks vout by up to 1.7 mV for about 40 ns.
+Transistors at tt, code 7, with the sampling switch held closed (records run). With the ADC clocked, each switch edge kicks vout by up to 1.7 mV for about 40 ns (a run on the design of commit 584e7a9, not repeated).
 
 ## Common-mode range
 
