@@ -230,7 +230,7 @@ Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.
    * - F13
      - The four pair wells sat on vdd through about 1 MOhm and 1.5 pF, a corner near 60 kHz, so in the band they followed vdd and the pairs' gate-to-body capacitance carried the ripple into n1 and n2. Worst rejection from 1 kHz to 200 kHz 40.1 dB (fast, 141 kHz) on the extracted core, while the rows at 1 kHz and 1 MHz passed.
      - high
-     - GQ's and G3's wells are back on their own sources. G1's and G2's wells share one node held near vdd by six 0.3 by 10 um PMOS segments in triode with their gates on vbt (17 to 25 MOhm) into the 1.5 pF, a corner near 2 kHz. A diode-connected PMOS lifts the well at power-up (note Quiet pair well slow after power-up). The project row psrr_band holds the worst rejection from 1 kHz to 200 kHz at 50 dB at the nine points, and the stretch row psrr_band_aim at 57 dB.
+     - GQ's and G3's wells are back on their own sources. G1's and G2's wells share one node held near vdd by six 0.3 by 10 um PMOS segments in triode with their gates on vbt (about 17 MOhm at slow 85 C) into the 1.5 pF and the pairs' gate capacitance, a corner of a few kHz. A diode-connected PMOS lifts the well at power-up (note Quiet pair well slow after power-up). The project row psrr_band holds the worst rejection from 1 kHz to 200 kHz at 50 dB at the nine points, and the stretch row psrr_band_aim at 57 dB.
      - psrr bench at the nine points (psrr_band, psrr_band_aim); range rows; the planted fault swapped_pair_wells (G2's and GQ's wells swapped in the schematic and in layout/core.py), caught by range_low_leak.
      - psrr_band 50.78 dB worst (fast 85 C, at 200 kHz), 54.8 dB at -40 C and 52.5 to 52.7 dB at 27 C; the same bench on the schematic core gives 54.3 dB worst, and the ideal-well figure of 57 dB is not reached. The shortfall on the extracted core comes from the drawn wiring: removing vbt's coupling in a copy of the extracted netlist was worth about 1.9 dB and the tails' (GQ's and G3's gate lines over their wells) about 1.7 dB. The rejection at 1 kHz is 70.3 dB and at 1 MHz 44.5 dB, against 46.8 dB before. The range stays at 1.547 to 1.781 V at slow 85 C. In the same run the fault moved the floor to 1.586 to 1.603 V at 85 C at the three corners, which range_low_leak catches. Met, short of the aim.
    * - F14
@@ -242,7 +242,7 @@ Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.
    * - R19
      - A very high-impedance well sags at 85 C, where the wells' junction leakage (about 20 pA, not in any simulation) flows, and the range floor has 3 mV of margin.
      - high
-     - The well's DC path is 40 to 60 nS, so 60 pA (three times the estimate) drops under 3 mV.
+     - The stack is the well's DC path, about 58 nS at slow 85 C (the well sat 0.33 mV below vdd without the added leak and 1.37 mV with it, in a range run on the schematic core), so 60 pA (three times the estimate) drops about 1 mV.
      - The range bench draws 60 pA from the well node at 85 C at every corner: rows well_sag (at most 10 mV), range_low_leak and range_high_leak.
      - well_sag 1.47 to 2.28 mV (worst fast 85 C); with the leak the range at slow 85 C is 1.547 to 1.781 V, within 0.1 mV of the run without it. Met.
    * - R20

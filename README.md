@@ -38,7 +38,7 @@ All figures come from `signoff run signoff/rasbiq.toml` and `signoff run signoff
 | noise (stretch) | at most 150 uVrms | 70.5 uVrms | fast | core | met, estimated from .noise |
 | psrr (stretch) | at least 40 dB | 70.3 dB | fast | core | met |
 
-The quiet pair well (Design review, F13) moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q, because GQ's and G3's gate capacitance no longer loads n1 towards the well, so the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to -1.20 to +1.25 %, because the model gives all four cells the parameters of one cell (G3, now with its well on its source), while G1 and G2 sit on the quiet well. The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
+The quiet pair well (Design review, F13) moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q when GQ's and G3's wells left the filtered node, which their gate capacitance had tied to n1, and the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to -1.20 to +1.25 %, because the model gives all four cells the parameters of one cell (G3, now with its well on its source), while G1 and G2 sit on the quiet well (see The model). The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
 
 The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage and power-down.
 
@@ -79,7 +79,7 @@ The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow 
 - a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point (1629 to 1635 mV);
 - three C2 units wired to n1 in both the schematic and layout/core.py, caught by butterworth_shape (+1.35 to +1.71 dB);
 - the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape (+4.49 to +5.77 dB at the three corners);
-- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak (FAULT_FLOOR at 85 C).
+- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak (a floor of 1.586 to 1.603 V at 85 C).
 
 The core run catches a mirror gate line drawn one segment short by LVS.
 
@@ -112,7 +112,7 @@ The model bench (benches/model.py, the command bench `model`) writes that set fr
 | slow, -40 C | 6 | 200.41 kHz | 202.91 kHz | +1.25 % | -0.369 dB | -0.420 dB |
 | fast, 85 C | 6 | 197.62 kHz | 195.25 kHz | -1.20 % | -0.288 dB | -0.285 dB |
 
-The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well, whose body effect moves their gm by up to 2% against G3's, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell would close it.
+The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well. In a scratch run of the model bench with the one cell's well on vdd instead, as G1's and G2's are, gm moved by -0.3 to +1.9% and the agreement read +0.89 to +1.07 %. Neither kind of cell alone describes the four, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell is the fix, and it is not built yet.
 
 These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
