@@ -14,7 +14,7 @@ FIT_HZ = 200e3
 HOLD_V = 1.65
 CELL = "xg3_"                     # the cell whose drawn wiring loads the one-cell run
 CELL_PORTS = {"n1": "inn", "n2": "held", "vref": "vref", "vbt": "vbt", "vdd": "cell_vdd", "vss": "0"}
-CELL_NETS = {"tail3": "tail"}     # the cell's own nets that the core names, its tail and well
+CELL_NETS = {"tail3": "tail"}     # the cell's own net that the core names, its tail, which is also its well
 
 
 # DECKS

@@ -21,8 +21,8 @@ Rvin vsig vin 10k
 * DEVICE UNDER TEST
 * POWER-UP
 * pd is held high through the supply ramp and released at 20 us, as the datasheet recommends,
-* so the quiet pair well starts at vdd. After a power-up with pd low it settles for about 0.3 ms
-* and its drift lifts the floor of a long record. The harness's pd driver is left unconnected.
+* so the quiet pair well starts at vdd. After a power-up with pd low it takes about 0.4 ms to come
+* within 10 mV of vdd. The harness's pd driver is left unconnected.
 Vwake wake_source 0 dc 0 pwl(0 0 {ramp} {vdd} 20u {vdd} 20.01u 0)
 Rwake wake_source wake 1k
 

@@ -232,7 +232,7 @@ Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.
      - high
      - GQ's and G3's wells are back on their own sources. G1's and G2's wells share one node held near vdd by six 0.3 by 10 um PMOS segments in triode with their gates on vbt (about 17 MOhm at slow 85 C) into the 1.5 pF and the pairs' gate capacitance, a corner of a few kHz. A diode-connected PMOS lifts the well at power-up (note Quiet pair well slow after power-up). The project row psrr_band holds the worst rejection from 1 kHz to 200 kHz at 50 dB at the nine points, and the stretch row psrr_band_aim at 57 dB.
      - psrr bench at the nine points (psrr_band, psrr_band_aim); range rows; the planted fault swapped_pair_wells (G2's and GQ's wells swapped in the schematic and in layout/core.py), caught by range_low_leak.
-     - psrr_band 50.78 dB worst (fast 85 C, at 200 kHz), 54.8 dB at -40 C and 52.5 to 52.7 dB at 27 C; the same bench on the schematic core gives 54.3 dB worst, and the ideal-well figure of 57 dB is not reached. The shortfall on the extracted core comes from the drawn wiring: removing vbt's coupling in a copy of the extracted netlist was worth about 1.9 dB and the tails' (GQ's and G3's gate lines over their wells) about 1.7 dB. The rejection at 1 kHz is 70.3 dB and at 1 MHz 44.5 dB, against 46.8 dB before. The range stays at 1.547 to 1.781 V at slow 85 C. In the same run the fault moved the floor to 1.586 to 1.603 V at 85 C at the three corners, which range_low_leak catches. Met, short of the aim.
+     - psrr_band 50.78 dB worst (fast 85 C, at 200 kHz), 54.8 dB at -40 C and 52.5 to 52.7 dB at 27 C; the same bench on the schematic core (``signoff sim ... psrr --schematic`` at the nine points) gives 54.3 dB worst, and the 57 dB aim is not reached. In scratch runs at tt, 27 C on copies of the extracted netlist, removing vbt's wiring capacitance was worth about 1.9 dB and the tails' (GQ's and G3's gate lines over their wells) about 1.7 dB. A well held by 1 nF made the worst crossing worse (48.0 against 49.9 dB), so on this design the ideal-well figure is no target (note In-band rejection at a crossing). The rejection at 1 kHz is 70.3 dB and at 1 MHz 44.5 dB, against 46.8 dB before. The range stays at 1.547 to 1.781 V at slow 85 C. In the same run the fault moved the floor to 1.586 to 1.603 V at 85 C at the three corners, which range_low_leak catches. Met, short of the aim.
    * - F14
      - The records and the crossings described the design of commit 584e7a9.
      - medium

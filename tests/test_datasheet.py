@@ -467,26 +467,17 @@ def write_powerup(folder, vout, well, time):
                 [[t, v, 3.0, w] for t, v, w in zip(time, vout, well)])
 
 
-def test_powerup_times_of_known_exponentials(tmp_path):
+# vout 0.1 V low and the well 1 V low, one with 50 us and the other with 100 us, then the reverse:
+# within 1 mV after 50 ln(100) = 230 us, within 10 mV after 100 ln(100) = 461 us, and the reverse
+@pytest.mark.parametrize("vout_us, well_us, return_us, settle_us", [(50, 100, 230.3, 460.5), (100, 50, 460.5, 230.3)])
+def test_powerup_times_of_known_exponentials(tmp_path, vout_us, well_us, return_us, settle_us):
     time = np.arange(0, 2e-3, 1e-6)
-    # vout 0.1 V low with 50 us, back within 1 mV after 50 ln(100) = 230 us;
-    # the well 1 V low with 100 us, within 10 mV after 100 ln(100) = 461 us
-    vout = 1.55 - 0.1 * np.exp(-time / 50e-6)
-    well = 3.0 - 1.0 * np.exp(-time / 100e-6)
+    vout = 1.55 - 0.1 * np.exp(-time / (vout_us * 1e-6))
+    well = 3.0 - 1.0 * np.exp(-time / (well_us * 1e-6))
     write_powerup(tmp_path, vout, well, time)
     figures = datasheet.powerup(str(tmp_path))
-    assert figures["range_return_us"] == pytest.approx(230.3, abs=1.5)
-    assert figures["well_settle_us"] == pytest.approx(460.5, abs=1.5)
-
-
-def test_powerup_reads_each_node_from_its_own_column(tmp_path):
-    time = np.arange(0, 2e-3, 1e-6)
-    vout = 1.55 - 0.1 * np.exp(-time / 100e-6)
-    well = 3.0 - 1.0 * np.exp(-time / 50e-6)
-    write_powerup(tmp_path, vout, well, time)
-    figures = datasheet.powerup(str(tmp_path))
-    assert figures["range_return_us"] == pytest.approx(460.5, abs=1.5)
-    assert figures["well_settle_us"] == pytest.approx(230.3, abs=1.5)
+    assert figures["range_return_us"] == pytest.approx(return_us, abs=1.5)
+    assert figures["well_settle_us"] == pytest.approx(settle_us, abs=1.5)
 
 
 def test_powerup_that_never_settles_fails(tmp_path):

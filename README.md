@@ -72,7 +72,7 @@ The project adds its own rows to the locked ones. They hold the design review's 
 | pd_toggle_thd (the same for THD) | 0 +- 3 dB | +0.77 dB | fast | core | met |
 | core_offset (core alone, tails at the top code; signoff/core.toml) | +- 2 mV | -0.52 mV | slow 85 C | core | met |
 
-The in-band rejection is 54.3 dB worst on the schematic core and 50.8 dB on the extracted one, short of the 57 dB that a well held by an ideal source gives. The loss on the extracted core comes from wiring on vbt and on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
+The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 50.8 dB on the extracted one, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
 
 The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted core:
 

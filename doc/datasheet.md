@@ -117,7 +117,7 @@ The psrr bench drives the supply through its 1 Ohm with an AC source, with the s
 | slow | 54.8 dB | 52.7 dB | 51.0 dB |
 | fast | 54.3 dB | 52.5 dB | 50.8 dB |
 
-The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.4 dB at 1 kHz and 44.5 to 44.8 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. The ideal-well figure of 57 dB is not reached. On the schematic core the band's worst is 54.3 dB, and the drawn wiring on vbt and on GQ's and G3's tails costs the rest.
+The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.4 dB at 1 kHz and 44.5 to 44.8 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. Our aim of 57 dB, what a well held by an ideal source gave on the earlier design, is not reached. On the schematic core the band's worst is 54.3 dB (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic`), and in scratch runs on copies of the extracted netlist the drawn wiring on vbt and on GQ's and G3's tails accounted for most of the rest.
 
 ## Power-down
 
