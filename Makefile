@@ -27,18 +27,18 @@ devices:
 	$(PYTHON) scripts/check_devices.py $(DEVICE_CELLS)
 
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/core.gds
+	for block in core bias buffer; do $(PYTHON) layout/rules.py build/layout/$$block.gds || exit 1; done
 
 # LAYOUT
 # The GDS is built, never committed.
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/bias.gds build/layout/buffer.gds
 
 # The kit's PCell library writes and deletes fixed-name files in the temporary folder, so each
 # build gets a folder of its own; the fault builds of a sign-off run draw the core at once.
-build/layout/core.gds: layout/core.py
+build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-	  klayout -zz -r layout/core.py -rd output=$@; status=$$?; rm -rf "$$folder"; exit $$status
+	  klayout -zz -r $< -rd output=$@; status=$$?; rm -rf "$$folder"; exit $$status
 
 # SIGN-OFF
 signoff: setup layout

@@ -28,15 +28,6 @@ optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 
-alterparam inject = 0
-reset
-ac dec 40 1k 1g
-wrdata loop_voltage.txt v(vout) i(vprobe)
-destroy all
-
-alterparam inject = 1
-reset
-ac dec 40 1k 1g
-wrdata loop_current.txt v(vout) i(vprobe)
+.include tian_probe.ctl
 .endc
 .end

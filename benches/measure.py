@@ -327,6 +327,43 @@ def core(folder):
     return {"offset_mv": offset * 1e3}
 
 
+TAIL_CODES = (0, 6, 15)
+TAIL_COPIES = ("i(vlow)", "i(vhigh)")
+
+
+def tail_step_errors(currents):
+    """Worst relative error in percent of each code's tail current against (8 + code)/8 times code 0's.
+
+    currents maps each code to the tail currents of every copy, in one order for all codes.
+    """
+    if 0 not in currents or len(currents) < 2:
+        raise MeasureError("the tail currents need code 0 and at least one more code")
+    base = np.asarray(currents[0], dtype=float)
+    if np.any(~np.isfinite(base)) or np.any(base <= 0):
+        raise MeasureError("the tail current at code 0 is not a positive number")
+    worst = 0.0
+    for code, values in currents.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != base.shape or np.any(~np.isfinite(values)):
+            raise MeasureError(f"the tail currents at code {code} are missing or not numbers")
+        error = np.abs(values / (base * (8 + code) / 8) - 1) * 100
+        worst = max(worst, float(np.max(error)))
+    return worst
+
+
+def bias(folder):
+    currents = {}
+    for code in TAIL_CODES:
+        path = os.path.join(folder, f"bias_{code}")
+        table = read_table(path)
+        currents[code] = [float(column(table, name, path)[0]) for name in TAIL_COPIES]
+    return {
+        "step_error_pct": tail_step_errors(currents),
+        "tail0_ua": min(currents[0]) * 1e6,
+        "tail15_ua": max(currents[15]) * 1e6,
+    }
+
+
 def loop(folder):
     runs = []
     for name in ("loop_voltage.txt", "loop_current.txt"):
@@ -559,8 +596,8 @@ def pd_toggle(folder):
     }
 
 
-BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "function": function,
-           "noise": noise, "psrr": psrr, "powerdown": powerdown, "pd_toggle": pd_toggle}
+BENCHES = {"core": core, "range": input_range, "cell": cell, "trim": trim, "dc": dc, "loop": loop, "buffer": loop,
+           "function": function, "noise": noise, "psrr": psrr, "powerdown": powerdown, "pd_toggle": pd_toggle, "bias": bias}
 
 
 def main(arguments):
