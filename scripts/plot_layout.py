@@ -16,8 +16,10 @@ def main(gds, output):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    # Near the drawn aspect (132 by 221 um), small enough to commit.
-    view.save_image(output, 480, 800)
+    # The drawn aspect, 800 pixels on the long side, small enough to commit.
+    box = view.cellview(0).cell.dbbox()
+    scale = 800 / max(box.width(), box.height())
+    view.save_image(output, round(box.width() * scale), round(box.height() * scale))
     print(f"{output} written from {gds}")
     return 0
 
