@@ -1,5 +1,6 @@
 Loop gain of the Rasbiq output buffer into the ADC load
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 .param inject=0
@@ -9,14 +10,11 @@ Vsig vsig 0 dc 1.65
 Rvin vsig vin 10k
 
 * IP WITH THE BUFFER LOOP OPENED
-* The same blocks and wire loads as the top cell, with a probe in the buffer's feedback.
+* The same blocks and wire loads as a bench of the top cell, with a probe in the buffer's feedback.
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vin vref vbt n2 pd pdb core
 Xbuffer vdd 0 n2 inn vout vbb pd buffer
-XCP1 vbt 0 cparasitic c=10f
-XCP2 vbb 0 cparasitic c=5f
-XCP3 n2 0 cparasitic c=5f
-XCP4 vout 0 cparasitic c=10f
+Xwires 0 vbt vbb n2 vout wire_loads ; estimated top-level wiring
 
 
 * TIAN PROBE

@@ -20,7 +20,8 @@ CELL_NETS = {"tail3": "tail"}     # the cell's own net that the core names, its 
 # DECKS
 
 def deck_head(title, header, netlist, extra=()):
-    includes = [header, netlist, os.path.join(ROOT, "cells/rasbiq.spice"), *extra,
+    includes = [header, netlist, os.path.join(ROOT, "cells/rasbiq.spice"),
+                os.path.join(ROOT, "cells/wire_loads.spice"), *extra,
                 os.path.join(ROOT, "benches/harness.spice")]
     return title + "\n" + "".join(f'.include "{path}"\n' for path in includes)
 
@@ -45,6 +46,7 @@ destroy all
     return (deck_head("Model bench, whole IP at every code", header, netlist, [os.path.join(ROOT, "benches/adc.spice")])
             + "Vsig vsig 0 dc 1.65 ac 1\nRvin vsig vin 10k\n"
             + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
+            + "Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads\n"
             + CONTROL_HEAD + loop + ".endc\n.end\n")
 
 
@@ -55,6 +57,7 @@ def nodes_deck(header, netlist, code, v1, v2):
             + f".param code={code}\n"
             + "Vsig vsig 0 dc 1.65 ac 0\nRvin vsig vin 10k\n"
             + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
+            + "Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads\n"
             + f"Vnode1 xdut.xcore.n1 0 dc {v1:.10e} ac 1\n"
             + f"Vnode2 xdut.n2 0 dc {v2:.10e} ac 0\n"
             + CONTROL_HEAD

@@ -1,5 +1,6 @@
 Function of Rasbiq after power-down and wake-up
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 
@@ -27,6 +28,7 @@ Rsleep sleep_source sleep 1k
 
 * DEVICE UNDER TEST
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 sleep vout rasbiq
+Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 .control
 optran 1 1 1 0 0 0

@@ -1,5 +1,6 @@
 Power-down of Rasbiq: supply current, wake-up and output leakage
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 
@@ -41,6 +42,7 @@ Vpin vout pin 0
 
 * DEVICE UNDER TEST
 Xdut vdd_ip 0 vin vref iref trim0 trim1 trim2 trim3 sleep pin rasbiq
+Xwires 0 xdut.vbt xdut.vbb xdut.n2 pin wire_loads ; estimated top-level wiring
 
 .control
 optran 1 1 1 0 0 0

@@ -1,5 +1,6 @@
 Power-up of Rasbiq with pd low and the input at the floor of the range
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 
@@ -14,6 +15,7 @@ Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 .control
 optran 1 1 1 0 0 0

@@ -1,5 +1,6 @@
 DC input range of Rasbiq at the trimmed code
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 
@@ -9,6 +10,7 @@ Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 * WELL LEAKAGE
 * Neither the models nor the extraction carry the n-well junction, so a run may draw the quiet

@@ -1,5 +1,6 @@
 Step response of Rasbiq through the whole chain
 .include ../cells/rasbiq.spice
+.include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
 
@@ -27,6 +28,7 @@ Vwake wake_source 0 dc 0 pwl(0 0 {ramp} {vdd} 20u {vdd} 20.01u 0)
 Rwake wake_source wake 1k
 
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 wake vout rasbiq
+Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 .control
 optran 1 1 1 0 0 0

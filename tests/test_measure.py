@@ -709,3 +709,56 @@ def test_toggle_with_a_run_missing_fails(tmp_path):
     write_toggle_run(tmp_path / "pd_toggle_awake", 0.03, 0.0003)
     with pytest.raises(measure.MeasureError):
         measure.pd_toggle(str(tmp_path))
+
+
+# TAIL-BIAS STEPS
+
+def write_bias_runs(folder, currents):
+    for code, values in currents.items():
+        write_table(folder / f"bias_{code}", ["vsupply", "i(vlow)", "i(vhigh)", "v(vbt)"], [[3.3, *values, 2.4]])
+
+
+def test_tail_steps_of_an_ideal_dac_are_exact():
+    base = 0.8e-6
+    currents = {code: [base * (8 + code) / 8] * 2 for code in (0, 6, 15)}
+    assert measure.tail_step_errors(currents) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(1.02, 1.0), (1.0, 1.02)])
+def test_tail_steps_take_the_worst_copy_in_both_orders(order):
+    base = 0.8e-6
+    currents = {0: [base, base], 6: [base * 14 / 8 * order[0], base * 14 / 8 * order[1]], 15: [base * 23 / 8] * 2}
+    assert measure.tail_step_errors(currents) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_tail_steps_of_a_dac_with_half_units_fail_by_far():
+    # Every binary unit at half its size: code 15 gives 15.5/8 of code 0 against 23/8.
+    base = 0.8e-6
+    currents = {0: [base] * 2, 6: [base * 11 / 8] * 2, 15: [base * 15.5 / 8] * 2}
+    assert measure.tail_step_errors(currents) == pytest.approx((1 - 15.5 / 23) * 100, rel=1e-6)
+
+
+def test_tail_steps_with_a_reversed_current_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.tail_step_errors({0: [-0.8e-6, 0.8e-6], 15: [2.3e-6, 2.3e-6]})
+
+
+def test_bias_figures_from_the_runs(tmp_path):
+    base = 0.8e-6
+    write_bias_runs(tmp_path, {0: [base, base * 1.001], 6: [base * 14 / 8] * 2, 15: [base * 23 / 8 * 0.99] * 2})
+    figures = measure.bias(str(tmp_path))
+    assert figures["step_error_pct"] == pytest.approx((1 - 0.99 / 1.001) * 100, rel=1e-6)
+    assert figures["tail0_ua"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_bias_with_a_code_missing_fails(tmp_path):
+    write_bias_runs(tmp_path, {0: [0.8e-6] * 2, 6: [1.4e-6] * 2})
+    with pytest.raises(measure.MeasureError):
+        measure.bias(str(tmp_path))
+
+
+def test_bias_with_a_garbled_run_fails(tmp_path):
+    write_bias_runs(tmp_path, {0: [0.8e-6] * 2, 6: [1.4e-6] * 2, 15: [2.3e-6] * 2})
+    (tmp_path / "bias_6").write_text("vsupply i(vlow) i(vhigh) v(vbt)\n3.3 1.4e-6 nonsense 2.4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bias(str(tmp_path))
