@@ -84,6 +84,8 @@ psrr-plot: setup layout
 .PHONY: datasheet-runs
 DATASHEET_RUNS := build/datasheet/runs
 NINE_POINTS := --corner tt,slow,fast --at temp=-40,27,85
+AMPLITUDES := 0.015,0.03,0.05,0.075,0.1
+VREF_LEVELS := 1.55,1.6,1.625,1.65,1.675,1.7,1.75
 DATASHEET_SIMS := \
   "common_mode $(NINE_POINTS) --out $(DATASHEET_RUNS)/common_mode" \
   "trim $(NINE_POINTS) --out $(DATASHEET_RUNS)/trim_corners" \
@@ -93,7 +95,20 @@ DATASHEET_SIMS := \
   "offset_budget $(NINE_POINTS) --out $(DATASHEET_RUNS)/offset_budget" \
   "offset_groups --corner tt --samples 30 --out $(DATASHEET_RUNS)/offset_groups" \
   "offset_groups --corner tt --samples 30 --schematic --out $(DATASHEET_RUNS)/offset_groups_schematic" \
-  "powerup --corner slow --at temp=85 --out $(DATASHEET_RUNS)/powerup"
+  "powerup --corner slow --at temp=85 --out $(DATASHEET_RUNS)/powerup" \
+  "function --corner tt --at code=7 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_typical" \
+  "function --corner slow --at temp=85 --at code=14 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_worst" \
+  "trim --corner tt,slow --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim" \
+  "function --corner tt --at code=7 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_tt" \
+  "function --corner slow --at code=6 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_slow" \
+  "psrr --corner tt,slow,fast --at adc_switch=0,1 --out $(DATASHEET_RUNS)/psrr_switch" \
+  "powerdown $(NINE_POINTS) --out $(DATASHEET_RUNS)/powerdown" \
+  "missing_reference --corner tt --at iref_current=0 --at iref_resistance=5e7,1e15 --out $(DATASHEET_RUNS)/missing_reference" \
+  "drift --corner tt --at temp=-40 --at iref_current=7.7678e-7 --out $(DATASHEET_RUNS)/drift_ptat_-40" \
+  "drift --corner tt --at temp=0 --at iref_current=9.1004e-7 --out $(DATASHEET_RUNS)/drift_ptat_0" \
+  "drift --corner tt --at temp=27 --at iref_current=1e-6 --out $(DATASHEET_RUNS)/drift_ptat_27" \
+  "drift --corner tt --at temp=55 --at iref_current=1.09329e-6 --out $(DATASHEET_RUNS)/drift_ptat_55" \
+  "drift --corner tt --at temp=85 --at iref_current=1.19324e-6 --out $(DATASHEET_RUNS)/drift_ptat_85"
 
 datasheet-runs: setup layout
 	@mkdir -p build/datasheet

@@ -6,8 +6,9 @@ Whole-chain transient of Rasbiq from a supply ramp
 
 * SIGNAL
 * 60 mVpp at 20 kHz from 40 us on, added to the ramped 1.65 V common mode
+.param amplitude=30m
 Vsig_dc vsig_dc 0 dc 1.65 pwl(0 0 {ramp} 1.65)
-Vsig vsig vsig_dc dc 0 sin(0 30m 20k 40u)
+Vsig vsig vsig_dc dc 0 sin(0 {amplitude} 20k 40u)
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST

@@ -1,5 +1,5 @@
 * DEFAULTS
-.param code=7 adc_switch=1 supply_ac=0 ramp=10u pd=0 iref_current=1u
+.param code=7 adc_switch=1 supply_ac=0 ramp=10u pd=0 iref_current=1u iref_resistance=50meg vref_level=1.65
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -10,10 +10,10 @@ Rsupply vsupply vdd 1
 
 * REFERENCE CURRENT
 Iref vdd iref dc {iref_current} pwl(0 0 {ramp} {iref_current})
-Riref vdd iref 50meg
+Riref vdd iref {iref_resistance}
 
 * SIGNAL REFERENCE
-Vvref vref_source 0 dc 1.65 pwl(0 0 {ramp} 1.65)
+Vvref vref_source 0 dc {vref_level} pwl(0 0 {ramp} {vref_level})
 Rvref vref_source vref 1k
 
 * TRIM PINS

@@ -18,6 +18,7 @@ ZERO_CELSIUS_K = 273.15
 CELLS = ("g1", "g2", "gq", "g3")
 GROUPS = ("pairs", "mirrors", "tails", "bias", "buffer")
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+PTAT_TEMPERATURES = (-40, 0, 27, 55, 85)
 POINTS = [(corner, temperature) for corner in ("tt", "slow", "fast") for temperature in (-40.0, 27.0, 85.0)]
 OFFSET_GROUPS_DECK = os.path.join(ROOT, "benches", "offset_groups.sp")
 
@@ -25,7 +26,7 @@ OFFSET_GROUPS_DECK = os.path.join(ROOT, "benches", "offset_groups.sp")
 # RUN FOLDERS
 
 RUN_LINE = re.compile(r"^\* run at [^,]+, ([-+.\deE]+) V, ([-+.\deE]+) C\b")
-POINT_SUFFIX = re.compile(r"(_(temp|vdd)_[-+.\d]+)+$")
+NUMBER = r"[-+]?[\d.]+(?:[eE][-+]?\d+)?"
 
 
 def run_point(folder):
@@ -38,27 +39,41 @@ def run_point(folder):
     match = RUN_LINE.match(first)
     if not match:
         raise MeasureError(f"{path} does not say where it ran: {first.strip()!r}")
-    corner = POINT_SUFFIX.sub("", os.path.basename(os.path.normpath(folder)))
+    # The folder is the corner's name followed by _NAME_VALUE for each point of the run.
+    names = {"temp", "vdd"} | set(run_parameters(folder))
+    corner = os.path.basename(os.path.normpath(folder))
+    while True:
+        stripped = re.sub(rf"_({'|'.join(map(re.escape, names))})_{NUMBER}$", "", corner)
+        if stripped == corner:
+            break
+        corner = stripped
     return corner, float(match.group(1)), float(match.group(2))
+
+
+def run_folders(folder, bench):
+    """Every run folder of one bench in the output of a signoff sim."""
+    base = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(base):
+        raise MeasureError(f"no runs of {bench} in {folder}")
+    paths = [os.path.join(base, name) for name in sorted(os.listdir(base)) if os.path.isdir(os.path.join(base, name))]
+    if not paths:
+        raise MeasureError(f"no runs of {bench} in {folder}")
+    return paths
+
+
+def keyed_runs(paths, key):
+    runs = {}
+    for path in paths:
+        point = key(path)
+        if point in runs:
+            raise MeasureError(f"two runs at {point} in {os.path.dirname(path)}")
+        runs[point] = path
+    return runs
 
 
 def bench_runs(folder, bench):
     """Every run of one bench in the output of a signoff sim, by (corner, supply, temperature)."""
-    base = os.path.join(folder, "spec", bench)
-    if not os.path.isdir(base):
-        raise MeasureError(f"no runs of {bench} in {folder}")
-    runs = {}
-    for name in sorted(os.listdir(base)):
-        path = os.path.join(base, name)
-        if not os.path.isdir(path):
-            continue
-        point = run_point(path)
-        if point in runs:
-            raise MeasureError(f"two runs at {point} in {base}")
-        runs[point] = path
-    if not runs:
-        raise MeasureError(f"no runs of {bench} in {folder}")
-    return runs
+    return keyed_runs(run_folders(folder, bench), run_point)
 
 
 def pick(runs, corner, temperature=None, supply=None):
@@ -69,6 +84,67 @@ def pick(runs, corner, temperature=None, supply=None):
     if len(found) != 1:
         raise MeasureError(f"{len(found)} runs at {corner}, {temperature} C, {supply} V")
     return found[0]
+
+
+HEADER_PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_parameters(folder):
+    """The parameters that signoff set for one run, from the deck's header above its cells."""
+    path = os.path.join(folder, "run.sp")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing deck {path}")
+    parameters = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.lower().startswith(".include cells.spice"):
+                return parameters
+            match = HEADER_PARAMETER.match(line.strip())
+            if match:
+                try:
+                    parameters[match.group(1).lower()] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"unparsed parameter in {path}: {line.strip()}") from None
+    raise MeasureError(f"{path} has no header ending at its cells")
+
+
+def sweep_runs(folder, bench, name):
+    """Every run of one bench by (corner, supply, temperature, value of the parameter name)."""
+    def key(path):
+        parameters = run_parameters(path)
+        if name not in parameters:
+            raise MeasureError(f"{path} does not set {name}")
+        return run_point(path) + (parameters[name],)
+    return keyed_runs(run_folders(folder, bench), key)
+
+
+def printed_figures(folder):
+    """The figures that a run's post printed, by name; any other line fails."""
+    path = os.path.join(folder, "post.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing post output {path}")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = FIGURE_LINE.match(line.strip())
+            if not match:
+                raise MeasureError(f"unparsed line in {path}: {line.strip()}")
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unparsed figure in {path}: {line.strip()}") from None
+    if not figures:
+        raise MeasureError(f"{path} holds no figures")
+    return figures
+
+
+def figure(figures, name, where):
+    if name not in figures:
+        raise MeasureError(f"{where} printed no {name}")
+    return figures[name]
 
 
 def extracted_blocks(folder):
@@ -633,7 +709,7 @@ def sigma_table(folders):
         columns.append((offsets, seeds, counts, extracted))
     header = ["group"]
     for _, seeds, _, extracted in columns:
-        label = f"core {'extracted' if 'core' in extracted else 'schematic'}"
+        label = f"{'extracted ' + ', '.join(extracted) if extracted else 'all schematic'}"
         header += [f"devices, {label}", f"sigma, {label} (mV)"]
     rows = []
     for group in GROUPS:
@@ -651,9 +727,145 @@ def sigma_table(folders):
     rows.append(row)
     seeds = columns[0][1]
     text = "# Offset sigma by device group\n\n"
-    text += (f"tt 3.3 V 27 C, code 7, {len(seeds)} samples with seeds {seeds[0]} to {seeds[-1]}. "
-             "Bias and buffer schematic in both runs.\n\n")
+    text += f"tt 3.3 V 27 C, code 7, {len(seeds)} samples with seeds {seeds[0]} to {seeds[-1]}.\n\n"
     return text + markdown_table(header, rows)
+
+
+THD_POINTS = ("typical", "worst")
+
+
+def thd_amplitude_table(folders):
+    """THD at 20 kHz against amplitude, one column for each folder of function runs."""
+    columns, amplitudes = [], None
+    for folder in folders:
+        runs = sweep_runs(folder, "function", "amplitude")
+        found = sorted(key[3] for key in runs)
+        if amplitudes is not None and found != amplitudes:
+            raise MeasureError(f"{folder} sweeps other amplitudes")
+        amplitudes = found
+        (corner, _, temperature, _), path = next(iter(runs.items()))
+        code = run_parameters(path).get("code")
+        if code is None:
+            raise MeasureError(f"{path} does not set its code")
+        thd = {key[3]: figure(printed_figures(path), "thd_dbc", path) for key, path in runs.items()}
+        columns.append((f"{point_label(corner, temperature)}, code {code:g} (dBc)", thd, path))
+    rows = [[f"{2e3 * amplitude:.0f}"] + [f"{thd[amplitude]:.1f}" for _, thd, _ in columns] for amplitude in amplitudes]
+    text = "# THD at 20 kHz against amplitude\n\n" + blocks_line(extracted_blocks(columns[0][2])) + "\n"
+    return text + markdown_table(["input (mVpp)"] + [title for title, _, _ in columns], rows)
+
+
+VREF_CORNERS = ("tt", "slow")
+
+
+def vref_tolerance_table(folder_trim, folders_function):
+    """f0 at the code trimmed with vref on the input's level, and THD, with vref moved off it."""
+    trim_runs = sweep_runs(folder_trim, "trim", "vref_level")
+    function_runs = {}
+    for folder in folders_function:
+        function_runs.update(sweep_runs(folder, "function", "vref_level"))
+    rows = []
+    for corner in VREF_CORNERS:
+        levels = sorted(key[3] for key in trim_runs if key[0] == corner)
+        nominal = [path for key, path in trim_runs.items() if key[0] == corner and math.isclose(key[3], REFERENCE_V)]
+        if len(nominal) != 1:
+            raise MeasureError(f"no single trim run at {corner} with vref at {REFERENCE_V} V")
+        code = trimmed(nominal[0])["code"]
+        reference = code_corners(nominal[0])[code]
+        for level in levels:
+            trim_path = [path for key, path in trim_runs.items() if key[0] == corner and math.isclose(key[3], level)][0]
+            matches = [path for key, path in function_runs.items() if key[0] == corner and math.isclose(key[3], level)]
+            if len(matches) != 1:
+                raise MeasureError(f"no single function run at {corner} with vref at {level} V")
+            if run_parameters(matches[0]).get("code") != code:
+                raise MeasureError(f"{matches[0]} does not run at code {code}, where {corner} trims")
+            corner_hz = code_corners(trim_path)[code]
+            _, _, temperature = run_point(trim_path)
+            rows.append([point_label(corner, temperature), code, signed((level - REFERENCE_V) * 1e3, 0),
+                         f"{corner_hz / 1e3:.1f}", f"{(corner_hz / reference - 1) * 100:+.1f}",
+                         f"{figure(printed_figures(matches[0]), 'thd_dbc', matches[0]):.1f}"])
+    text = "# vref against the input's level\n\n" + blocks_line(extracted_blocks(trim_path)) + "\n"
+    return text + markdown_table(["point", "code", "vref - 1.65 V (mV)", "f0 (kHz)", "f0 change (%)", "THD at 60 mVpp (dBc)"], rows)
+
+
+def rejection_curve(path):
+    """Frequency and supply rejection in dB of one psrr run."""
+    table = read_table(path)
+    ripple = measure.to_db(np.abs(column(table, "v(vout)", path)) / np.abs(column(table, "v(vsupply)", path)))
+    return table["scale"], -ripple
+
+
+def psrr_switch_table(folder):
+    runs = sweep_runs(folder, "psrr", "adc_switch")
+    rows = []
+    for corner in ("tt", "slow", "fast"):
+        for switch, state in ((1.0, "closed"), (0.0, "open")):
+            matches = [path for key, path in runs.items() if key[0] == corner and key[3] == switch]
+            if len(matches) != 1:
+                raise MeasureError(f"no single psrr run at {corner} with the switch {state}")
+            path = matches[0]
+            frequency, rejection = rejection_curve(os.path.join(path, "psrr.txt"))
+            band, band_hz = measure.lowest_in_band(frequency, rejection, 1e3, 200e3)
+            lowest, lowest_hz = measure.lowest_in_band(frequency, rejection, 1e3, 10e6)
+            _, _, temperature = run_point(path)
+            rows.append([point_label(corner, temperature), state,
+                         f"{measure.log_interpolate(frequency, rejection, 1e3):.1f}", f"{band:.1f} at {band_hz / 1e3:.0f} kHz",
+                         f"{measure.log_interpolate(frequency, rejection, 1e6):.1f}",
+                         f"{measure.log_interpolate(frequency, rejection, 10e6):.1f}",
+                         f"{lowest:.1f} at {lowest_hz / 1e6:.2f} MHz"])
+    text = "# Supply rejection with the sampling switch closed and open (dB)\n\n" + blocks_line(extracted_blocks(path)) + "\n"
+    return text + markdown_table(["point", "switch", "1 kHz", "worst 1 to 200 kHz", "1 MHz", "10 MHz",
+                                  "worst 1 kHz to 10 MHz"], rows)
+
+
+IREF_CONDITIONS = {5e7: "source off, 50 MOhm to vdd", 1e15: "pin open"}
+
+
+def powerdown_table(folder_powerdown, folder_missing):
+    runs = bench_runs(folder_powerdown, "powerdown")
+    rows = []
+    for corner, temperature in POINTS:
+        path = pick(runs, corner, temperature)
+        figures = printed_figures(path)
+        rows.append([point_label(corner, temperature), f"{figure(figures, 'pd_current_na', path):.2f}",
+                     f"{figure(figures, 'wakeup_us', path):.1f}", f"{figure(figures, 'vout_leak_na', path):.2f}"])
+    text = "# Power-down at the nine points\n\n" + blocks_line(extracted_blocks(path)) + "\n"
+    text += markdown_table(["point", "current with pd high (nA)", "wake-up to 1 mV (us)", "vout leakage (nA)"], rows)
+
+    rows = []
+    for key, path in sorted(sweep_runs(folder_missing, "missing_reference", "iref_resistance").items(),
+                            key=lambda item: item[0][3]):
+        condition = [name for resistance, name in IREF_CONDITIONS.items() if math.isclose(key[3], resistance)]
+        if len(condition) != 1:
+            raise MeasureError(f"{path} leaves {key[3]:g} Ohm on the pin, which has no description")
+        figures = printed_figures(path)
+        rows.append([point_label(key[0], key[2]), condition[0], f"{figure(figures, 'vout_mean_v', path):.3f}",
+                     f"{figure(figures, 'offset_mv', path):+.1f}", f"{figure(figures, 'gain_20k_db', path):+.2f}"])
+    text += "\n# Missing reference, code 7, 800 to 1000 us after the supply ramp\n\n" + blocks_line(extracted_blocks(path)) + "\n"
+    return text + markdown_table(["point", "iref pin", "mean vout (V)", "vout - vin (mV)", "gain at 20 kHz (dB)"], rows)
+
+
+IREF_TOLERANCE = 2e-3
+
+
+def ptat_table(folders, folder_corners):
+    """f0 at the typical code over temperature with an iref proportional to absolute temperature."""
+    code = trimmed(pick(bench_runs(folder_corners, "trim"), "tt", 27.0))["code"]
+    points = []
+    for folder in folders:
+        for (corner, _, temperature), path in bench_runs(folder, "drift").items():
+            iref = run_parameters(path).get("iref_current")
+            expected = ptat_ratio(temperature) * 1e-6
+            if iref is None or abs(iref / expected - 1) > IREF_TOLERANCE:
+                raise MeasureError(f"{path} runs with iref {iref}, not the PTAT {expected:.5g} A")
+            points.append((temperature, iref, code_corners(path)[code], path))
+    points.sort()
+    reference = [corner_hz for temperature, _, corner_hz, _ in points if math.isclose(temperature, 27.0)]
+    if len(reference) != 1:
+        raise MeasureError("the PTAT runs need exactly one at 27 C")
+    rows = [[f"{temperature:g}", f"{iref * 1e6:.4f}", f"{corner_hz / 1e3:.1f}", f"{(corner_hz / reference[0] - 1) * 100:+.1f}"]
+            for temperature, iref, corner_hz, _ in points]
+    text = f"# f0 at code {code} with a PTAT iref\n\n" + blocks_line(extracted_blocks(points[0][3])) + "\n"
+    return text + markdown_table(["temp (C)", "iref (uA)", "f0 (kHz)", "against 27 C (%)"], rows)
 
 
 def tables(runs, output):
@@ -667,6 +879,13 @@ def tables(runs, output):
         "offset_budget.md": budget_table(os.path.join(runs, "offset_budget"), os.path.join(runs, "cell"),
                                          os.path.join(runs, "trim_corners")),
         "offset_sigma.md": sigma_table([os.path.join(runs, "offset_groups"), os.path.join(runs, "offset_groups_schematic")]),
+        "thd_amplitude.md": thd_amplitude_table([os.path.join(runs, f"thd_amplitude_{point}") for point in THD_POINTS]),
+        "vref_tolerance.md": vref_tolerance_table(os.path.join(runs, "vref_trim"),
+                                                  [os.path.join(runs, f"vref_function_{corner}") for corner in VREF_CORNERS]),
+        "psrr_switch.md": psrr_switch_table(os.path.join(runs, "psrr_switch")),
+        "powerdown.md": powerdown_table(os.path.join(runs, "powerdown"), os.path.join(runs, "missing_reference")),
+        "f0_ptat.md": ptat_table([os.path.join(runs, f"drift_ptat_{temperature}") for temperature in PTAT_TEMPERATURES],
+                                 os.path.join(runs, "trim_corners")),
     }
     for name, text in texts.items():
         with open(os.path.join(output, name), "w") as handle:
@@ -761,8 +980,33 @@ def powerup(folder):
     }
 
 
-POSTS = {"common_mode": common_mode, "offset_budget": offset_budget, "powerup": powerup}
-USAGE = ("usage: datasheet.py {common_mode|offset_budget|powerup|offset_groups}, datasheet.py tables RUNS OUTPUT "
+# MISSING REFERENCE
+
+MISSING_TONE_HZ = 20e3
+MISSING_START_S = 800e-6
+MISSING_PERIODS = 4
+
+
+def missing_reference(folder):
+    """20 kHz gain and DC level of vout once the filter has settled with its reference missing."""
+    path = os.path.join(folder, "missing_reference.txt")
+    table = read_table(path)
+    time = table["scale"]
+    vout, vin = column(table, "v(vout)", path), column(table, "v(vin)", path)
+    output = measure.harmonics(time, vout, MISSING_TONE_HZ, MISSING_START_S, MISSING_PERIODS)
+    source = measure.harmonics(time, column(table, "v(vsig)", path), MISSING_TONE_HZ, MISSING_START_S, MISSING_PERIODS)
+    stop = MISSING_START_S + MISSING_PERIODS / MISSING_TONE_HZ
+    return {
+        "gain_20k_db": 20 * math.log10(abs(output[0]) / abs(source[0])),
+        "offset_mv": (measure.mean_between(time, vout, MISSING_START_S, stop)
+                      - measure.mean_between(time, vin, MISSING_START_S, stop)) * 1e3,
+        "vout_mean_v": measure.mean_between(time, vout, MISSING_START_S, stop),
+    }
+
+
+POSTS = {"common_mode": common_mode, "offset_budget": offset_budget, "powerup": powerup,
+         "missing_reference": missing_reference}
+USAGE = ("usage: datasheet.py {common_mode|offset_budget|powerup|missing_reference|offset_groups}, datasheet.py tables RUNS OUTPUT "
          "or datasheet.py capacitance NETLIST")
 
 

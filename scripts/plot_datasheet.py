@@ -16,6 +16,11 @@ CORNER_COLOURS = {"tt": "C0", "slow": "C3", "fast": "C2"}
 TEMPERATURE_STYLES = {-40.0: ":", 27.0: "-", 85.0: "--"}
 
 
+def blocks_title(folder):
+    extracted = datasheet.extracted_blocks(folder)
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+
+
 def plot_drift(runs, output):
     _, curve = datasheet.drift_table(os.path.join(runs, "drift_temperature"), os.path.join(runs, "drift_supply"),
                                      os.path.join(runs, "trim_corners"))
@@ -30,7 +35,8 @@ def plot_drift(runs, output):
     for axes in (left, right):
         axes.axhline(200, color="0.5", linewidth=0.5)
         axes.grid(True, linewidth=0.3)
-    figure.suptitle(f"f0 at a fixed code {curve['code']}, constant iref, extracted core (scripts/plot_datasheet.py)",
+    extracted = blocks_title(os.path.join(runs, "drift_temperature", "spec", "drift", "tt"))
+    figure.suptitle(f"f0 at a fixed code {curve['code']}, constant iref, {extracted} (scripts/plot_datasheet.py)",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
@@ -54,7 +60,32 @@ def plot_trimmed(runs, output):
     axes.set_ylim(-20, 1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout / source (dB)")
-    axes.set_title("Trimmed response at the nine points, extracted core (scripts/plot_datasheet.py)", fontsize=9)
+    axes.set_title(f"Trimmed response at the nine points, {blocks_title(folder)} (scripts/plot_datasheet.py)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output)
+    plot.close(figure)
+
+
+SWITCH_STYLES = {1.0: ("-", "closed"), 0.0: ("--", "open")}
+
+
+def plot_psrr_switch(runs, output):
+    switch_runs = datasheet.sweep_runs(os.path.join(runs, "psrr_switch"), "psrr", "adc_switch")
+    figure, axes = plot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for (corner, _, temperature, switch), folder in sorted(switch_runs.items()):
+        frequency, rejection = datasheet.rejection_curve(os.path.join(folder, "psrr.txt"))
+        keep = (frequency >= 1e3) & (frequency <= 10e6)
+        style, state = SWITCH_STYLES[switch]
+        axes.semilogx(frequency[keep], rejection[keep], color=CORNER_COLOURS[corner], linestyle=style, linewidth=1.0,
+                      label=f"{corner} {temperature:g} C, switch {state}")
+    axes.axvspan(1e3, 200e3, color="0.93", label="1 to 200 kHz")
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.set_title(f"Supply rejection, sampling switch closed and open, {blocks_title(folder)} (scripts/plot_datasheet.py)",
+                   fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -70,6 +101,7 @@ def main(arguments):
     try:
         plot_drift(runs, os.path.join(folder, "f0_drift.png"))
         plot_trimmed(runs, os.path.join(folder, "response_corners.png"))
+        plot_psrr_switch(runs, os.path.join(folder, "psrr_switch.png"))
     except measure.MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1

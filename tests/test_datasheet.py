@@ -32,10 +32,11 @@ def butterworth(frequency, corner):
     return 1.0 / (s * s + math.sqrt(2) * s + 1.0)
 
 
-def run_folder(tmp_path, name, first_line):
+def run_folder(tmp_path, name, first_line, parameters=()):
     folder = tmp_path / name
-    folder.mkdir()
-    (folder / "run.sp").write_text(first_line + "\n.end\n")
+    folder.mkdir(parents=True)
+    header = "".join(f".param {key}={value}\n" for key, value in parameters)
+    (folder / "run.sp").write_text(first_line + "\n.temp 27\n.param vdd=3.3\n" + header + ".include cells.spice\n.end\n")
     return str(folder)
 
 
@@ -72,6 +73,62 @@ def test_pick_needs_exactly_one_run():
         datasheet.pick(runs, "tt")
     with pytest.raises(MeasureError):
         datasheet.pick(runs, "fast", 85.0)
+
+
+def test_point_of_a_parameter_sweep(tmp_path):
+    folder = run_folder(tmp_path, "tt_iref_current_0.0_iref_resistance_1e+15", "* run at tt, 3.3 V, 27 C",
+                        [("iref_current", "0.0"), ("iref_resistance", "1e+15")])
+    assert datasheet.run_point(folder) == ("tt", 3.3, 27.0)
+    assert datasheet.run_parameters(folder) == {"vdd": 3.3, "iref_current": 0.0, "iref_resistance": 1e15}
+
+
+def test_a_corner_name_with_underscores_is_kept(tmp_path):
+    folder = run_folder(tmp_path, "slow_fast_passives_temp_85.0", "* run at ss, 3 V, 85 C")
+    assert datasheet.run_point(folder) == ("slow_fast_passives", 3.0, 85.0)
+
+
+def test_parameters_need_the_header_end(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* run at tt, 3.3 V, 27 C\n.param code=7\n.end\n")
+    with pytest.raises(MeasureError):
+        datasheet.run_parameters(str(folder))
+
+
+def test_parameters_refuse_a_garbled_value(tmp_path):
+    folder = run_folder(tmp_path, "tt_code_7", "* run at tt, 3.3 V, 27 C", [("code", "seven")])
+    with pytest.raises(MeasureError):
+        datasheet.run_parameters(folder)
+
+
+def test_sweep_runs_by_parameter(tmp_path):
+    for level in ("1.6", "1.7"):
+        run_folder(tmp_path / "spec" / "trim", f"tt_vref_level_{level}", "* run at tt, 3.3 V, 27 C", [("vref_level", level)])
+    runs = datasheet.sweep_runs(str(tmp_path), "trim", "vref_level")
+    assert sorted(runs) == [("tt", 3.3, 27.0, 1.6), ("tt", 3.3, 27.0, 1.7)]
+    with pytest.raises(MeasureError):
+        datasheet.sweep_runs(str(tmp_path), "trim", "amplitude")
+
+
+def test_printed_figures(tmp_path):
+    (tmp_path / "post.log").write_text("thd_dbc = -61.2\ngain_db = -0.0312\n\n")
+    figures = datasheet.printed_figures(str(tmp_path))
+    assert figures == {"thd_dbc": -61.2, "gain_db": -0.0312}
+    assert datasheet.figure(figures, "thd_dbc", "run") == -61.2
+    with pytest.raises(MeasureError):
+        datasheet.figure(figures, "power_uw", "run")
+
+
+@pytest.mark.parametrize("text", ["", "thd_dbc = nan-ish\n", "measure error: no table\n"])
+def test_printed_figures_refuse_a_bad_log(tmp_path, text):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(str(tmp_path))
+
+
+def test_printed_figures_need_the_log(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(str(tmp_path))
 
 
 def test_bench_runs_need_runs(tmp_path):
@@ -490,3 +547,36 @@ def test_powerup_that_never_settles_fails(tmp_path):
 def test_powerup_without_its_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         datasheet.powerup(str(tmp_path))
+
+
+# MISSING REFERENCE AND SUPPLY REJECTION
+
+def write_missing_reference(folder, gain, offset):
+    time = np.linspace(0, 1e-3, 20001)
+    tone = 0.03 * np.sin(2 * np.pi * 20e3 * time)
+    write_table(folder / "missing_reference.txt", ["time", "v(vout)", "v(vin)", "v(vsig)"],
+                np.column_stack([time, 1.65 + offset + gain * tone, 1.65 + tone, 1.65 + tone]))
+
+
+@pytest.mark.parametrize("gain, offset", [(0.5, 2e-3), (1.0, -3e-3)])
+def test_missing_reference_gain_and_level(tmp_path, gain, offset):
+    write_missing_reference(tmp_path, gain, offset)
+    figures = datasheet.missing_reference(str(tmp_path))
+    assert figures["gain_20k_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+    assert figures["vout_mean_v"] == pytest.approx(1.65 + offset, abs=1e-5)
+
+
+def test_missing_reference_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.missing_reference(str(tmp_path))
+
+
+def test_rejection_curve_is_the_inverse_ripple(tmp_path):
+    ripple = 10 ** (-np.linspace(70, 20, len(FREQUENCY)) / 20)
+    path = tmp_path / "psrr.txt"
+    write_table(path, ["frequency", "v(vout)", "v(vout)", "v(vsupply)", "v(vsupply)"],
+                np.column_stack([FREQUENCY, ripple, 0 * ripple, np.ones_like(ripple), 0 * ripple]))
+    frequency, rejection = datasheet.rejection_curve(str(path))
+    assert rejection[0] == pytest.approx(70.0)
+    assert rejection[-1] == pytest.approx(20.0)
