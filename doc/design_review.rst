@@ -207,7 +207,7 @@ Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasb
      - medium
      - The top level's wire loads move into an include used only by the per-block runs.
      - LVS of the assembled IP.
-     - Open until the bias and buffer are drawn (signoff/pending, top_wire_loads).
+     - The four estimates now sit in cells/wire_loads.spice, which every bench that assembles the blocks includes beside cells/rasbiq.spice, and the top cell carries none. The assembled layout and its LVS are not built yet, so the run that closes the row has not been made.
    * - R18
      - rasbiq4's power budget was low by 3 uA.
      - low
