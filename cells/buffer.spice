@@ -52,14 +52,4 @@ XRZ1 first zero_mid vss rppd w=1u l=45u b=0  ; half of the nulling resistor
 XRZ2 zero_mid zero vss rppd w=1u l=45u b=0
 XCC zero out cap_cmim w=36u l=36u  ; 1.94 pF, GBW near 2.3 MHz at tt
 
-* WIRE LOADS
-XP1 tail vss cparasitic c=3f
-XP2 mirror vss cparasitic c=3f
-XP3 first vss cparasitic c=3f
-XP4 zero_mid vss cparasitic c=2f
-XP5 zero vss cparasitic c=3f
-XP6 source3 vss cparasitic c=2f
-XP7 source4 vss cparasitic c=2f
-XP8 vbbf vss cparasitic c=3f
-
 .ends buffer
