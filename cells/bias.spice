@@ -21,7 +21,7 @@ XMCR cascode cascode mirror vss sg13_hv_nmos w=12u l=2u ng=12 ; diode stack on t
 XMR mirror mirror vss vss sg13_hv_nmos w=12u l=10u ng=12 ; 12 fingers of the DAC unit set Iu, long L for matching
 
 * VBB BRANCH
-XMB copy mirror vss vss sg13_hv_nmos w=11.5u l=10u ng=12 ; 4% short of the input because the buffer copies sit at a larger Vsd than the diode
+XMB copy mirror vss vss sg13_hv_nmos w=11.52u l=10u ng=12 ; 4% short of the input because the buffer copies sit at a larger Vsd than the diode, 0.96u fingers on the 5 nm grid
 XMCB vbb cascode copy vss sg13_hv_nmos w=12u l=2u ng=12
 XMPB vbb vbb vdd vdd sg13_hv_pmos w=4u l=2u ; buffer unit device
 
@@ -70,14 +70,5 @@ XMC3 vbt cascode switch3 vss sg13_hv_nmos w=8u l=2u ng=8
 * TAIL REFERENCE
 XMPTa vbt vbt vdd vdd sg13_hv_pmos w=6u l=6u ; same two halves as each of the four tails
 XMPTb vbt vbt vdd vdd sg13_hv_pmos w=6u l=6u
-
-* WIRE LOADS
-XP1 iref vss cparasitic c=5f
-XP7 cascode vss cparasitic c=3f
-XP2 mirror vss cparasitic c=10f ; gate of 25 long devices
-XP3 vbt vss cparasitic c=10f ; long route to the four filter cells
-XP4 vbb vss cparasitic c=10f ; long route to the buffer
-XP5 fixed vss cparasitic c=2f
-XP6 copy vss cparasitic c=2f
 
 .ends bias
