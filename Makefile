@@ -15,7 +15,7 @@ build/.setup: requirements.txt
 	@mkdir -p build && touch $@
 
 # MAIN BENCH AT TYPICAL
-# The core is simulated as extracted from its GDS, so a fresh clone draws it first.
+# The blocks are simulated as extracted from their GDS, so a fresh clone draws them first.
 typical: setup layout
 	signoff sim signoff/rasbiq.toml function --corner tt
 
@@ -62,10 +62,10 @@ crossings: setup layout
 # PLOTS
 # The response is drawn from the trim run of the last `make signoff`, the core from its GDS.
 plots: setup layout
-	$(PYTHON) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+	for block in core bias buffer; do $(PYTHON) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
-	  "Trim bench, tt 3.3 V 27 C, extracted core, all 16 codes (scripts/plot_response.py)"
+	  "Trim bench, tt 3.3 V 27 C, extracted bias, core and buffer, all 16 codes (scripts/plot_response.py)"
 
 # SUPPLY REJECTION CURVES
 # BEFORE names the folder of a psrr run at the three corners on an earlier design, made with the

@@ -9,7 +9,6 @@ One Rasbiq transconductor on the bias block at every code
 * Inputs at the signal reference and output held at 1.65 V, where the filter loop holds it.
 * Run one drives the input for gm; run two drives the held output for the output conductance.
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
-Xcore vdd 0 vref vref vbt n2 pd pdb core ; the real load on vbt, and the file that defines the cell
 Vcell vdd cell_vdd 0
 Xcell cell_vdd 0 inp vref held vbt vdd tail transconductor
 Vinput inp vref dc 0 ac {1-drive}

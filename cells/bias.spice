@@ -18,7 +18,7 @@ XMPBO vbb pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; buffer tail and load off
 
 * INPUT MIRROR
 XMCR cascode cascode mirror vss sg13_hv_nmos w=12u l=2u ng=12 ; diode stack on the pin, so the cascode gate line needs no bias loop
-XMR mirror mirror vss vss sg13_hv_nmos w=12u l=10u ng=12 ; 12 fingers of the DAC unit set Iu, long L for matching
+XMR mirror mirror vss vss sg13_hv_nmos w=12u l=10u ng=12 ; 12 fingers of 1u at the units' length set Iu, long L for matching
 
 * VBB BRANCH
 XMB copy mirror vss vss sg13_hv_nmos w=11.52u l=10u ng=12 ; 4% short of the input because the buffer copies sit at a larger Vsd than the diode, 0.96u fingers on the 5 nm grid
