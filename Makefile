@@ -87,7 +87,7 @@ NINE_POINTS := --corner tt,slow,fast --at temp=-40,27,85
 AMPLITUDES := 0.015,0.03,0.05,0.075,0.1
 VREF_LEVELS := 1.55,1.6,1.625,1.65,1.675,1.7,1.75
 DATASHEET_SIMS := \
-  "common_mode $(NINE_POINTS) --out $(DATASHEET_RUNS)/common_mode" \
+  "common_mode $(NINE_POINTS) --schematic --out $(DATASHEET_RUNS)/common_mode" \
   "trim $(NINE_POINTS) --out $(DATASHEET_RUNS)/trim_corners" \
   "drift --corner tt --at temp=-40,0,27,55,85 --out $(DATASHEET_RUNS)/drift_temperature" \
   "drift --corner tt --at temp=27 --at vdd=3.0,3.3,3.6 --out $(DATASHEET_RUNS)/drift_supply" \
@@ -114,8 +114,8 @@ datasheet-runs: setup layout
 	@mkdir -p build/datasheet
 	@( date -u +"started %Y-%m-%d %H:%M:%S UTC"; \
 	  for run in $(DATASHEET_SIMS); do \
-	    echo "signoff sim datasheet/datasheet.toml $$run -j 3"; \
-	    signoff sim datasheet/datasheet.toml $$run -j 3 || exit 1; \
+	    echo "signoff sim datasheet/datasheet.toml $$run -j 8"; \
+	    signoff sim datasheet/datasheet.toml $$run -j 8 || exit 1; \
 	  done; \
 	  date -u +"finished %Y-%m-%d %H:%M:%S UTC" ) > build/datasheet/runs.log 2>&1; status=$$?; \
 	  cat build/datasheet/runs.log; exit $$status

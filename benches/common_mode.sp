@@ -6,8 +6,8 @@ Common-mode range of one Rasbiq transconductor and the buffer at codes 0 and 15
 
 * CELL UNDER TEST
 * Inputs at the signal reference and output held at 1.65 V, where the filter loop holds it.
-* The cell and the buffer keep their schematic device names, so their operating points can be
-* probed without --schematic. Only the extracted core is renumbered.
+* The devices of the cell and the buffer are probed by name, which an extracted block renumbers,
+* so this bench runs on the schematic blocks (--schematic). At DC the extraction adds only capacitance.
 Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias
 Xcore vdd 0 vref vref vbt n2 pd pdb core ; the real load on vbt
 Xcell vdd 0 vref vref held vbt vdd cell_tail transconductor

@@ -580,3 +580,45 @@ def test_rejection_curve_is_the_inverse_ripple(tmp_path):
     frequency, rejection = datasheet.rejection_curve(str(path))
     assert rejection[0] == pytest.approx(70.0)
     assert rejection[-1] == pytest.approx(20.0)
+
+
+# PTAT REFERENCE
+
+def ptat_run(base, name, temperature, iref, corner):
+    folder = run_folder(base, name, f"* run at tt, 3.3 V, {temperature} C",
+                        [("iref_current", f"{iref:.6e}")] if iref is not None else [])
+    write_trim_ac(folder, corner=corner)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("* core, extracted by the test\n")
+    return folder
+
+
+def ptat_runs(tmp_path, iref_scale=1.0):
+    corners = run_folder(tmp_path / "trim_corners" / "spec" / "trim", "tt", "* run at tt, 3.3 V, 27 C")
+    write_trim_ac(corners)
+    for code in datasheet.CODES:
+        write_table(os.path.join(corners, f"trim_op_{code}"), ["vsupply", "v(vout)", "v(vin)"], [[3.3, 1.6501, 1.65]])
+    folders = []
+    for temperature, corner in ((-40, 160e3), (27, 150e3), (85, 140e3)):
+        folder = tmp_path / f"drift_ptat_{temperature}"
+        ptat_run(folder / "spec" / "drift", f"tt_temp_{temperature}", temperature,
+                 datasheet.ptat_ratio(temperature) * 1e-6 * iref_scale, corner)
+        folders.append(str(folder))
+    return folders, str(tmp_path / "trim_corners")
+
+
+def test_ptat_table_gives_f0_against_27_c(tmp_path):
+    folders, corners = ptat_runs(tmp_path)
+    text = datasheet.ptat_table(folders, corners)
+    rows = {int(cells[0]): [float(cell) for cell in cells[1:]]
+            for cells in (line.strip("|").split("|") for line in text.splitlines() if line.startswith("| ") and "temp" not in line)}
+    # code 4 at 150 kHz going as (8 + code)^0.7 is 199.2 kHz at 27 C; 160 kHz at code 0 gives 6.67% more
+    assert rows[27][1] == pytest.approx(199.2, rel=0.005)
+    assert rows[-40] == pytest.approx([0.7768, 199.2 * 16 / 15, 6.7], rel=0.005)
+    assert rows[85] == pytest.approx([1.1932, 199.2 * 14 / 15, -6.7], rel=0.005)
+
+
+def test_ptat_table_refuses_a_constant_iref(tmp_path):
+    folders, corners = ptat_runs(tmp_path, iref_scale=1.01)
+    with pytest.raises(MeasureError):
+        datasheet.ptat_table(folders, corners)

@@ -20,70 +20,84 @@ Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-i
 
 ## Results
 
-All figures come from `signoff run signoff/rasbiq.toml` and `signoff run signoff/core.toml` of 2026-12-25, the runs that .ci/run makes on a fresh clone. The core (four transconductors, the tail array, the power-down switches, the quiet pair well and the capacitor array) is drawn and simulated as extracted from its GDS, with the capacitance of its wiring; the bias and the buffer are schematic transistors with estimated wire loads. signoff's own tables label these rows "met on the schematic" because two of the three blocks are schematic, so the column below says which blocks were extracted. The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks.
+All figures come from `signoff run signoff/rasbiq.toml` of 2026-12-25 and from the runs of the three block configurations (core, bias and buffer) on the same day, the runs that .ci/run makes on a fresh clone. All three blocks are drawn, and every row simulates the netlists extracted from their GDS, with the capacitance of their wiring. Only the top level's wiring between the blocks is still an estimate (cells/wire_loads.spice, four wire loads that the benches add beside the top cell). The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks.
 
-| row | limit | worst | where | blocks extracted | status |
-|---|---|---|---|---|---|
-| corner_frequency | 190 to 210 kHz | 194.9 kHz (range 194.9 to 203.0) | tt -40 C, code 3 | core | met |
-| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | core | met |
-| offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | core | met |
-| offset_sigma | at most 3 mV | 1.49 mV | tt, 30 samples | core | met |
-| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | core | met |
-| phase_margin | at least 55 deg | 60.5 deg | fast, switch closed | core | met |
-| power | at most 150 uW | 90.0 uW | tt, code 15 | core | met |
-| function_typical | 0 +- 0.2 dB | -0.010 dB | tt | core | met |
-| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | core | met |
-| startup | +- 10 mV | +0.21 mV | fast | core | met |
-| model_agreement | +- 3 % | +1.25 % (-1.20 to +1.25) | slow, code 6 | core (the one-cell run carries its drawn wiring) | met, model against transistors |
-| noise (stretch) | at most 150 uVrms | 70.5 uVrms | fast | core | met, estimated from .noise |
-| psrr (stretch) | at least 40 dB | 70.3 dB | fast | core | met |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| corner_frequency | 190 to 210 kHz | 194.9 kHz (range 194.9 to 203.0) | tt -40 C, code 3 | met |
+| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | met |
+| offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | met |
+| offset_sigma | at most 3 mV | 1.26 mV | tt, 30 samples | met |
+| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | met |
+| phase_margin | at least 55 deg | 59.2 deg | fast, switch closed | met |
+| power | at most 150 uW | 90.1 uW | tt, code 15 | met |
+| function_typical | 0 +- 0.2 dB | -0.011 dB | tt | met |
+| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | met |
+| startup | +- 10 mV | +0.21 mV | fast | met |
+| model_agreement | +- 3 % | +1.22 % (-1.22 to +1.22) | slow, code 6 | met, model against transistors (the one-cell run is a schematic cell with G3's drawn wiring) |
+| noise (stretch) | at most 150 uVrms | 70.4 uVrms | fast | met, estimated from .noise |
+| psrr (stretch) | at least 40 dB | 70.3 dB | fast | met |
 
-The quiet pair well (Design review, F13) moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q when GQ's and G3's wells left the filtered node, which their gate capacitance had tied to n1, and the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to -1.20 to +1.25 %, because the model gives all four cells the parameters of one cell (G3, now with its well on its source), while G1 and G2 sit on the quiet well (see The model). The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
+Drawing the bias and the buffer moved five rows by more than a tenth of their margin, against the run with those two blocks as schematic transistors with estimated wire loads (the sign-off run of commit 6964a69):
 
-The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage and power-down.
+| row | schematic bias and buffer | all three extracted |
+|---|---|---|
+| offset_sigma | 1.49 mV | 1.26 mV |
+| phase_margin | 60.5 deg | 59.2 deg |
+| gain_margin | 13.8 dB | 14.7 dB |
+| psrr_band | 50.8 dB | 51.2 dB |
+| psrr_1mhz | 44.5 dB | 45.2 dB |
 
-| project row | limit | worst | where | blocks extracted | status |
-|---|---|---|---|---|---|
-| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.420 dB (range -0.420 to -0.285) | slow -40 C | core | met |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 kHz | tt -40 C, code 3 | core | met |
-| trim_code_inside | codes 1 to 14 | code 1 at fast -40 C, code 14 at slow 85 C | | core | met |
-| offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | core | met |
-| peaking | at most 0.2 dB | 0 dB | tt 27 C | core | met |
-| operating_point (worst vout - vin over the 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | core | met |
-| cell_gain (one transconductor at code 15) | at least 650 | 1739 | slow 85 C | none, the cell under test is schematic | met |
-| gain_margin (buffer loop, switch open and closed) | at least 10 dB | 13.8 dB | slow, switch open | core | met |
-| dc_gain_samples (each of the 30 samples) | 0 +- 0.5 dB | +0.091 dB | tt -40 C, sample 17 | core | met |
-| dc_gain_sigma (stretch, our aim) | at most 0.06 dB | 0.045 dB | tt -40 C | core | met |
-| model_shape (the model's own gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.369 dB (range -0.369 to -0.288) | slow, code 6 | core, read by the model bench | met, model |
-| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.547 V | slow 85 C, code 14 | core | met |
-| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 V | slow 85 C, code 14 | core | met |
-| well_sag (quiet well below vdd with 60 pA drawn from it, 85 C) | at most 10 mV | 2.28 mV | fast 85 C | core | met |
-| range_low_leak (the floor with 60 pA drawn from the well) | at most 1.55 V | 1.547 V | slow 85 C | core | met |
-| range_high_leak (the ceiling with 60 pA drawn from the well) | at least 1.75 V | 1.781 V | slow 85 C | core | met |
-| psrr_band (worst supply rejection from 1 kHz to 200 kHz) | at least 50 dB | 50.8 dB | fast 85 C, at 200 kHz | core | met |
-| psrr_band_aim (stretch) | at least 57 dB | 50.8 dB | fast 85 C | core | missed, printed |
-| psrr_1mhz (supply rejection at 1 MHz; our aim 50 dB) | at least 40 dB | 44.5 dB | slow | core | met, short of the aim |
-| pd_current (from vdd with pd high, reference output included) | at most 20 nA | 0.33 nA | fast 85 C | core | met |
-| pd_current_aim (stretch) | at most 5 nA | 0.33 nA | fast 85 C | core | met |
-| wakeup (pd falling to vout within 1 mV) | at most 20 us | 10.4 us | tt -40 C, code 3 | core | met |
-| wakeup_floor (the same with the input at 1.55 V) | at most 20 us | 9.44 us | slow 85 C, code 14 | core | met |
-| pd_vout_leak (vout forced to 0.3 and 3.0 V in power-down) | at most 1 nA | 0.36 nA | fast 85 C | core | met |
-| pd_toggle_gain (20 kHz gain after a second wake-up, against never asleep) | 0 +- 0.05 dB | -0.0033 dB | slow | core | met |
-| pd_toggle_thd (the same for THD) | 0 +- 3 dB | +0.77 dB | fast | core | met |
-| core_offset (core alone, tails at the top code; signoff/core.toml) | +- 2 mV | -0.52 mV | slow 85 C | core | met |
+The phase margin fell by 1.3 degrees at fast with the switch closed, because the drawn buffer adds its wiring to the first stage and to Cc's plates. The extracted buffer alone gives 58.1 degrees there (signoff/buffer.toml). The offset sigma fell because the extraction gives every finger its own device and its own mismatch draw. The rejection gained about half a decibel in the band and at 1 MHz, and dc_gain_samples moved from +0.091 to +0.132 dB, a tenth of its margin.
 
-The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 50.8 dB on the extracted one, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
+The quiet pair well (Design review, F13) had earlier moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q when GQ's and G3's wells left the filtered node, which their gate capacitance had tied to n1, and the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to about +-1.2 %, because the model gives all four cells the parameters of one cell (G3, with its well on its source), while G1 and G2 sit on the quiet well (see The model). The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
 
-The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted core:
+The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage, power-down and each drawn block alone.
 
-- a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point (1629 to 1635 mV);
-- three C2 units wired to n1 in both the schematic and layout/core.py, caught by butterworth_shape (+1.35 to +1.71 dB);
-- the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape (+4.49 to +5.77 dB at the three corners);
-- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak (a floor of 1.586 to 1.603 V at 85 C).
+| project row | limit | worst | where | status |
+|---|---|---|---|---|
+| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.421 dB (range -0.421 to -0.286) | slow -40 C | met |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 kHz | tt -40 C, code 3 | met |
+| trim_code_inside | codes 1 to 14 | code 1 at fast -40 C, code 14 at slow 85 C | | met |
+| offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | met |
+| peaking | at most 0.2 dB | 0 dB | tt 27 C | met |
+| operating_point (worst vout - vin over the 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | met |
+| cell_gain (one schematic transconductor on the extracted bias, code 15) | at least 650 | 1739 | slow 85 C | met |
+| gain_margin (buffer loop, switch open and closed) | at least 10 dB | 14.7 dB | slow, switch open | met |
+| dc_gain_samples (each of the 30 samples) | 0 +- 0.5 dB | +0.132 dB | tt -40 C, sample 22 | met |
+| dc_gain_sigma (stretch, our aim) | at most 0.06 dB | 0.046 dB | tt -40 C | met |
+| model_shape (the model's own gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.370 dB (range -0.370 to -0.289) | slow, code 6 | met, model |
+| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.547 V | slow 85 C, code 14 | met |
+| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 V | slow 85 C, code 14 | met |
+| well_sag (quiet well below vdd with 60 pA drawn from it, 85 C) | at most 10 mV | 2.28 mV | fast 85 C | met |
+| range_low_leak (the floor with 60 pA drawn from the well) | at most 1.55 V | 1.547 V | slow 85 C | met |
+| range_high_leak (the ceiling with 60 pA drawn from the well) | at least 1.75 V | 1.781 V | slow 85 C | met |
+| psrr_band (worst supply rejection from 1 kHz to 200 kHz) | at least 50 dB | 51.2 dB | fast 85 C, at 200 kHz | met |
+| psrr_band_aim (stretch) | at least 57 dB | 51.2 dB | fast 85 C | missed, printed |
+| psrr_1mhz (supply rejection at 1 MHz; our aim 50 dB) | at least 40 dB | 45.2 dB | slow | met, short of the aim |
+| pd_current (from vdd with pd high, reference output included) | at most 20 nA | 0.31 nA | fast 85 C | met |
+| pd_current_aim (stretch) | at most 5 nA | 0.31 nA | fast 85 C | met |
+| wakeup (pd falling to vout within 1 mV) | at most 20 us | 10.6 us | slow -40 C, code 6 | met |
+| wakeup_floor (the same with the input at 1.55 V) | at most 20 us | 9.56 us | slow 85 C, code 14 | met |
+| pd_vout_leak (vout forced to 0.3 and 3.0 V in power-down) | at most 1 nA | 0.34 nA | fast 85 C | met |
+| pd_toggle_gain (20 kHz gain after a second wake-up, against never asleep) | 0 +- 0.05 dB | -0.0033 dB | slow | met |
+| pd_toggle_thd (the same for THD) | 0 +- 3 dB | +0.78 dB | fast | met |
+| core_offset (core alone, tails at the top code; signoff/core.toml) | +- 2 mV | -0.52 mV | slow 85 C | met |
+| tail_current_steps (bias alone, codes 6 and 15 against code 0; signoff/bias.toml) | at most 3 % | 0.18 % | slow 85 C | met |
+| buffer_phase_margin (buffer alone into the ADC load, locked; signoff/buffer.toml) | at least 55 deg | 58.1 deg | fast, switch closed | met |
 
-The core run catches a mirror gate line drawn one segment short by LVS.
+The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 51.2 dB on the extracted IP, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
 
-The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with the quiet well; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
+The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted IP:
+
+- a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point;
+- three C2 units wired to n1 in both the schematic and layout/core.py, caught by peaking at tt;
+- the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape;
+- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak.
+
+The core run catches a mirror gate line drawn one segment short, and the bias run a bit 1 unit of the trim array drawn onto bit 0's line, both by LVS.
+
+The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with the quiet well and the schematic bias and buffer; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
 
 ## The drawn core
 
@@ -100,21 +114,49 @@ layout/core.py draws the flat cell `core` with the kit's PCells, 132.32 um by 22
 
 n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 77 devices and 8 ports in LVS and extracts 958.2 fF of wiring. layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
 
+## The drawn bias
+
+![The drawn bias](doc/bias_layout.png)
+
+layout/bias.py draws the flat cell `bias`, 123.66 um by 47.9 um (5,923 um2). From the bottom up:
+
+- the trim array, a 5 by 7 grid in common centroid with bit 0 at its centre: the input mirror's 12 fingers, the 8 fixed units and the 15 binary units, each 10 um long, with a dummy at each row end and substrate ties between the rows. The mirror keeps its 1 um fingers and the units their 1.13 um, so the fingers share length, pitch and surroundings but not width;
+- beside the array, the vbb copy (XMB) in a column of its own with a dummy at each end. It sets only the buffer's bias, so it stays out of the array;
+- the switch row, each trim switch under its own cascode, with the power-down NMOS;
+- the seven cascodes in one row on a shared gate line;
+- on top, one n-well on vdd holding the tail reference (two 6 um by 6 um halves between two dummies, drawn as the core's tails), the buffer's diode and the power-down PMOS.
+
+`signoff run signoff/bias.toml` finds no DRC violation, matches 47 devices and 11 ports in LVS, and extracts 351.9 fF of wiring. Its row holds the tail-bias current at codes 6 and 15 within 0.18% of (8 + code)/8 times code 0's, against 3%.
+
+## The drawn buffer
+
+![The drawn buffer](doc/buffer_layout.png)
+
+layout/buffer.py draws the flat cell `buffer`, 108.0 um by 58.62 um (6,331 um2). From the bottom up:
+
+- the five rppd resistors with their EXTBlock marker: Rz's two halves end to end, and the mirror's degeneration resistors side by side in the same orientation;
+- the NMOS row, the mirror as dummy A B B A dummy with the second stage and the power-down switch beside it;
+- the input pair in one 18-finger row in its own n-well on the tail, two-finger units A B B A A B B A between a tail dummy at each end;
+- the 14 PMOS bias units (4 tail, 10 load) in one 16-finger row with a dummy at each end, in an n-well on vdd that also holds the bias filter's resistor;
+- XCF (4 pF to vdd) over the left part and Cc at the bottom right.
+
+`signoff run signoff/buffer.toml` finds no DRC violation, passes LVS and extracts 398.2 fF, of which about 144 fF sits on the resistor bodies' own nets, which Magic ties to ground through 1e15 Ohm. The buffer alone keeps 58.1 degrees of phase margin into the ADC load at fast with the switch closed.
+
 ## The model
 
 model/rasbiq.sv is a real-number model of the filter in SystemVerilog. It steps the two node equations every 1 ns (2 ns in the response runner), C1 dv1/dt = i1 + iQ + i2 and C2 dv2/dt = i3, with each cell's current gm vl tanh((v+ - v- + vos)/vl) + go (vk - vout_cell) passed through one pole-zero pair for its mirror, and vout = v2 + vos_buffer. It reads one parameter set per corner and code, and vout is NaN wherever that set does not apply (another code, vdd off by more than 10 mV, iref off by more than 1%).
 
-The model bench (benches/model.py, the command bench `model`) writes that set from the blocks at its corner. It runs the whole IP at all 16 codes on the extracted core and keeps the code that the trim would pick. At that code it holds n1 and n2 at their operating points and reads each node's total capacitance at 200 kHz. It runs one schematic transconductor on the bias block, loaded with the drawn wiring of G3 as read from the extracted netlist, for gm and the mirror pole (matched to the cell's complex transconductance at 200 kHz), go, vk and vl. It then runs the model and prints its -3 dB point against the transistors' own.
+The model bench (benches/model.py, the command bench `model`) writes that set from the blocks at its corner. It runs the whole IP at all 16 codes on the extracted blocks and keeps the code that the trim would pick. At that code it holds n1 and n2 at their operating points and reads each node's total capacitance at 200 kHz. It runs one schematic transconductor on the bias block, loaded with the drawn wiring of G3 as read from the extracted netlist, for gm and the mirror pole (matched to the cell's complex transconductance at 200 kHz), go, vk and vl. It then runs the model and prints its -3 dB point against the transistors' own.
 
 | corner | code | transistors | model | f3db_err_pct | model gain at 100 kHz | transistors' gain at 100 kHz |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 7 | 203.17 kHz | 203.53 kHz | +0.18 % | -0.312 dB | -0.342 dB |
-| slow, -40 C | 6 | 200.41 kHz | 202.91 kHz | +1.25 % | -0.369 dB | -0.420 dB |
-| fast, 85 C | 6 | 197.62 kHz | 195.25 kHz | -1.20 % | -0.288 dB | -0.285 dB |
+| tt, 27 C | 7 | 203.13 kHz | 203.45 kHz | +0.16 % | -0.313 dB | -0.343 dB |
+| slow, -40 C | 6 | 200.37 kHz | 202.82 kHz | +1.22 % | -0.370 dB | -0.421 dB |
+| fast, 85 C | 6 | 197.58 kHz | 195.17 kHz | -1.22 % | -0.289 dB | -0.286 dB |
 
 The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well. In a scratch run of the model bench with the one cell's well on vdd instead, as G1's and G2's are, gm moved by -0.3 to +1.9% and the agreement read +0.89 to +1.07 %. Neither kind of cell alone describes the four, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell is the fix, and it is not built yet.
 
-These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted core and the schematic bias and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
+These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted bias, core and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
 The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range and power-down, the common-mode range at the nine points, f0 against temperature and supply at one code, and the error budget. `make datasheet-runs` makes its tables and plots.
 
@@ -127,17 +169,17 @@ make typical    # the main bench (whole chain, transient, ADC clocked) at tt
 make test       # the project's own tests, as .ci/run calls them
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the response above from the last full run and the core's picture from its GDS (scripts/plot_layout.py).
+`make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the response above from the last full run and the three blocks' pictures from their GDS (scripts/plot_layout.py).
 
 ## Files
 
 | folder | holds |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a file: bias, transconductor, core, buffer and the top rasbiq |
-| benches/ | the plain ngspice decks (cell, trim, dc, loop, function, noise, psrr, range, powerdown, pd_toggle, and core for the drawn core alone), their shared harness, ADC load and trim search (trim_search.ctl, included by the decks that search for the code themselves), and measure.py, which turns each deck's tables into figures; model.py, the model's command bench; the decks of the datasheet and the records |
+| cells/ | one hand-written SPICE subcircuit a file: bias, transconductor, core, buffer and the top rasbiq; wire_loads, the estimated top-level wiring that the benches add |
+| benches/ | the plain ngspice decks (cell, trim, dc, loop, function, noise, psrr, range, powerdown, pd_toggle, and core, bias and buffer for each drawn block alone), their shared harness, ADC load and trim search (trim_search.ctl, included by the decks that search for the code themselves), and measure.py, which turns each deck's tables into figures; model.py, the model's command bench; the decks of the datasheet and the records |
 | model/ | rasbiq.sv, the real-number model; testbench.sv, its self-checking testbench; response.sv, which prints the model's -3 dB point; records.sv, the long records |
-| layout/ | core.py, the drawing of the core, and rules.py, our own measure of LU.b and the wide-line spacing |
-| signoff/ | rasbiq.toml, core.toml, the locked limits (bias and buffer ones too, for the blocks still to be drawn) and the pending list |
+| layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks, and rules.py, our own measure of LU.b and the wide-line spacing |
+| signoff/ | rasbiq.toml, core.toml, bias.toml and buffer.toml, the locked limits and the pending list |
 | crossings/, datasheet/, records/ | configurations that include rasbiq.toml for runs outside CI: the crossings, the datasheet's runs and the transistor records |
 | scripts/ | check_devices.py (every sg13_hv device inside the model's fitted range), datasheet.py and records.py (the figures of those runs), and the plot scripts |
 | tests/ | tests of every measurement script and of the model, their cases, and the planted faults |

@@ -6,7 +6,7 @@ G1's and G2's input pairs sit on a quiet n-well that a long PMOS holds near vdd 
 
 The pin pd powers the IP down. It opens the reference pin and parks it at vdd, so a PMOS reference source upstream stops too, turns every bias line off, leaves vout at high impedance, and holds both integrating nodes at vref and the quiet well at vdd, so the filter wakes from its operating point.
 
-Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. The core (the four transconductors, the tail array, the power-down switches, the quiet well and its bias, and the capacitor array) is drawn, and the figures below were simulated on the netlist extracted from its GDS, with the bias block and the buffer as schematic transistors.
+Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. All three blocks (the bias, the core and the buffer) are drawn, and the figures below were simulated on the netlists extracted from their GDS unless a table says otherwise. Only the wiring between the blocks is an estimate, four wire loads that the benches add beside the top cell.
 
 ## Pins
 
@@ -39,61 +39,63 @@ The runs behind every figure:
 
 | run | command | date | blocks extracted |
 |---|---|---|---|
-| sign-off | `signoff run signoff/rasbiq.toml` (11 min 48 s) | 2026-12-25 | core; bias and buffer schematic |
-| core | `signoff run signoff/core.toml` | 2026-12-25 | core alone |
+| sign-off | `signoff run signoff/rasbiq.toml` (13 min 35 s) | 2026-12-25 | bias, core and buffer |
+| blocks | `signoff run` of signoff/core.toml, signoff/bias.toml and signoff/buffer.toml | 2026-12-25 | each block alone |
 | datasheet | `make datasheet-runs` (18 min 49 s) | 2026-12-25 | core; bias and buffer schematic; the one-cell runs are schematic |
 | rejection curves | `make psrr-plot`, against the same bench run in a checkout of commit fd04f5e | 2026-12-25 | core of each design; bias and buffer schematic |
 | records | `make records-transistors`, `make model-parameters records` | 2026-12-25 | core (transistors); model |
 
-The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. signoff's own tables call every row of the sign-off run "met on the schematic" because the bias and buffer are schematic; the column below says what was extracted.
+The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. The column below says what was extracted.
 
 | row | limit | figure | where | run | source |
 |---|---|---|---|---|---|
-| corner_frequency | 190 to 210 kHz | 194.9 to 203.0 kHz | worst tt -40 C, code 3 | sign-off | core extracted |
-| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | sign-off | core extracted |
-| offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | sign-off | core extracted |
-| offset_sigma | at most 3 mV | 1.49 mV | tt, 30 samples | sign-off | core extracted |
-| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | sign-off | core extracted |
-| phase_margin | at least 55 deg | 60.5 deg | fast, switch closed | sign-off | core extracted |
-| power | at most 150 uW | 90.0 uW | tt, code 15 | sign-off | core extracted |
-| function_typical | 0 +- 0.2 dB | -0.010 dB | tt | sign-off | core extracted |
-| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | sign-off | core extracted |
-| startup | +- 10 mV | +0.21 mV | fast | sign-off | core extracted |
-| model_agreement | +- 3 % | -1.20 to +1.25 % | slow | sign-off | model against core extracted |
-| noise (stretch) | at most 150 uVrms | 51.1 to 70.5 uVrms | fast | sign-off | core extracted, estimated from .noise |
-| psrr (stretch) | at least 40 dB | 70.3 dB | fast | sign-off | core extracted |
-| core_offset | +- 2 mV | -0.52 mV | slow 85 C, tails at code 15 | core | core extracted |
-| cell_gain | at least 650 | 1739 | slow 85 C, code 15 | sign-off | schematic cell |
-| model_shape | -0.56 to 0.04 dB | -0.369 to -0.288 dB | slow | sign-off | model |
-| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.420 to -0.285 dB | slow -40 C | sign-off | core extracted |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 to 203.0 kHz | tt -40 C | sign-off | core extracted |
-| trim_code_inside | codes 1 to 14 | codes 1 to 14 | fast -40 C, slow 85 C | sign-off | core extracted |
-| offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | sign-off | core extracted |
-| peaking | at most 0.2 dB | 0 dB | tt | sign-off | core extracted |
-| operating_point (worst vout - vin over 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | sign-off | core extracted |
-| gain_margin (buffer loop) | at least 10 dB | 13.8 dB | slow, switch open | sign-off | core extracted |
-| dc_gain_samples (each of 30 samples) | 0 +- 0.5 dB | +0.091 dB | tt -40 C, sample 17 | sign-off | core extracted |
-| dc_gain_sigma (stretch) | at most 0.06 dB | 0.038 to 0.045 dB | tt -40 C | sign-off | core extracted |
-| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.280 to 1.547 V | slow 85 C, code 14 | sign-off | core extracted |
-| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 to 1.879 V | slow 85 C, code 14 | sign-off | core extracted |
-| well_sag (60 pA drawn from the quiet well, 85 C) | at most 10 mV | 1.47 to 2.28 mV | fast 85 C | sign-off | core extracted |
-| range_low_leak | at most 1.55 V | 1.280 to 1.547 V | slow 85 C | sign-off | core extracted |
-| range_high_leak | at least 1.75 V | 1.781 to 1.879 V | slow 85 C | sign-off | core extracted |
-| psrr_band (worst from 1 kHz to 200 kHz) | at least 50 dB | 50.8 to 54.8 dB | fast 85 C | sign-off | core extracted |
-| psrr_band_aim (stretch) | at least 57 dB | 50.8 dB | fast 85 C | sign-off | core extracted, missed |
-| psrr_1mhz (our aim 50 dB) | at least 40 dB | 44.5 to 44.8 dB | slow | sign-off | core extracted |
-| pd_current (stretch aim 5 nA) | at most 20 nA | 0.07 to 0.33 nA | fast 85 C | sign-off | core extracted |
-| wakeup | at most 20 us | 8.7 to 10.4 us | tt -40 C | sign-off | core extracted |
-| wakeup_floor (input at 1.55 V) | at most 20 us | 9.44 us | slow 85 C | sign-off | core extracted |
-| pd_vout_leak | at most 1 nA | 0.16 to 0.36 nA | fast 85 C | sign-off | core extracted |
-| pd_toggle_gain | 0 +- 0.05 dB | -0.0033 dB | slow | sign-off | core extracted |
-| pd_toggle_thd | 0 +- 3 dB | +0.77 dB | fast | sign-off | core extracted |
+| corner_frequency | 190 to 210 kHz | 194.9 to 203.0 kHz | worst tt -40 C, code 3 | sign-off | all extracted |
+| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | sign-off | all extracted |
+| offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | sign-off | all extracted |
+| offset_sigma | at most 3 mV | 1.26 mV | tt, 30 samples | sign-off | all extracted |
+| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | sign-off | all extracted |
+| phase_margin | at least 55 deg | 59.2 deg | fast, switch closed | sign-off | all extracted |
+| power | at most 150 uW | 90.1 uW | tt, code 15 | sign-off | all extracted |
+| function_typical | 0 +- 0.2 dB | -0.011 dB | tt | sign-off | all extracted |
+| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | sign-off | all extracted |
+| startup | +- 10 mV | +0.21 mV | fast | sign-off | all extracted |
+| model_agreement | +- 3 % | -1.22 to +1.22 % | slow | sign-off | model against all extracted |
+| noise (stretch) | at most 150 uVrms | 51.1 to 70.4 uVrms | fast | sign-off | all extracted, estimated from .noise |
+| psrr (stretch) | at least 40 dB | 70.3 dB | fast | sign-off | all extracted |
+| core_offset | +- 2 mV | -0.52 mV | slow 85 C, tails at code 15 | blocks | core alone |
+| tail_current_steps (codes 6 and 15 against code 0) | at most 3 % | 0.05 to 0.18 % | slow 85 C | blocks | bias alone |
+| buffer_phase_margin (into the ADC load) | at least 55 deg | 58.1 deg | fast, switch closed | blocks | buffer alone |
+| cell_gain | at least 650 | 1739 | slow 85 C, code 15 | sign-off | schematic cell on the extracted bias |
+| model_shape | -0.56 to 0.04 dB | -0.370 to -0.289 dB | slow | sign-off | model |
+| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.421 to -0.286 dB | slow -40 C | sign-off | all extracted |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 to 203.0 kHz | tt -40 C | sign-off | all extracted |
+| trim_code_inside | codes 1 to 14 | codes 1 to 14 | fast -40 C, slow 85 C | sign-off | all extracted |
+| offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | sign-off | all extracted |
+| peaking | at most 0.2 dB | 0 dB | tt | sign-off | all extracted |
+| operating_point (worst vout - vin over 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | sign-off | all extracted |
+| gain_margin (buffer loop) | at least 10 dB | 14.7 dB | slow, switch open | sign-off | all extracted |
+| dc_gain_samples (each of 30 samples) | 0 +- 0.5 dB | +0.132 dB | tt -40 C, sample 22 | sign-off | all extracted |
+| dc_gain_sigma (stretch) | at most 0.06 dB | 0.038 to 0.046 dB | tt -40 C | sign-off | all extracted |
+| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.280 to 1.547 V | slow 85 C, code 14 | sign-off | all extracted |
+| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 to 1.879 V | slow 85 C, code 14 | sign-off | all extracted |
+| well_sag (60 pA drawn from the quiet well, 85 C) | at most 10 mV | 1.47 to 2.28 mV | fast 85 C | sign-off | all extracted |
+| range_low_leak | at most 1.55 V | 1.280 to 1.547 V | slow 85 C | sign-off | all extracted |
+| range_high_leak | at least 1.75 V | 1.781 to 1.879 V | slow 85 C | sign-off | all extracted |
+| psrr_band (worst from 1 kHz to 200 kHz) | at least 50 dB | 51.2 to 55.6 dB | fast 85 C | sign-off | all extracted |
+| psrr_band_aim (stretch) | at least 57 dB | 51.2 dB | fast 85 C | sign-off | all extracted, missed |
+| psrr_1mhz (our aim 50 dB) | at least 40 dB | 45.2 to 45.6 dB | slow | sign-off | all extracted |
+| pd_current (stretch aim 5 nA) | at most 20 nA | 0.07 to 0.31 nA | fast 85 C | sign-off | all extracted |
+| wakeup | at most 20 us | 8.9 to 10.6 us | slow -40 C | sign-off | all extracted |
+| wakeup_floor (input at 1.55 V) | at most 20 us | 9.56 us | slow 85 C | sign-off | all extracted |
+| pd_vout_leak | at most 1 nA | 0.16 to 0.34 nA | fast 85 C | sign-off | all extracted |
+| pd_toggle_gain | 0 +- 0.05 dB | -0.0033 dB | slow | sign-off | all extracted |
+| pd_toggle_thd | 0 +- 3 dB | +0.78 dB | fast | sign-off | all extracted |
 
 The rows from core_offset down are the project's own, which hold the design review's covering tests, the Butterworth shape, the DC input range with and without the quiet well's leakage, the supply rejection in the band and at 1 MHz, and power-down.
 
 ## DC input range
 
-The range bench repeats the trim search, then sweeps vin in 2 mV steps from 1.65 V up to 2.2 V and down to 1.1 V, and gives the input at which vout - vin first leaves 1 mV of its value at 1.65 V. Sign-off run, volts:
+The range bench repeats the trim search, then sweeps vin in 2 mV steps from 1.65 V up to 2.2 V and down to 1.1 V, and gives the input at which vout - vin first leaves 1 mV of its value at 1.65 V. Sign-off run (all extracted), volts:
 
 | point | code | floor | ceiling | point | code | floor | ceiling | point | code | floor | ceiling |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -109,15 +111,15 @@ The n-well junctions of the two pair wells leak about 20 pA to the substrate at 
 
 ![Supply rejection at the three corners, before and after the quiet wells](psrr_corners.png)
 
-The psrr bench drives the supply through its 1 Ohm with an AC source, with the sampling switch closed. Worst rejection from 1 kHz to 200 kHz, sign-off run (core extracted):
+The psrr bench drives the supply through its 1 Ohm with an AC source, with the sampling switch closed. Worst rejection from 1 kHz to 200 kHz, sign-off run (all extracted):
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 54.6 dB | 52.7 dB | 51.0 dB |
-| slow | 54.8 dB | 52.7 dB | 51.0 dB |
-| fast | 54.3 dB | 52.5 dB | 50.8 dB |
+| tt | 55.3 dB | 53.4 dB | 51.5 dB |
+| slow | 55.6 dB | 53.4 dB | 51.5 dB |
+| fast | 54.9 dB | 53.1 dB | 51.2 dB |
 
-The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.4 dB at 1 kHz and 44.5 to 44.8 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. Our aim of 57 dB, what a well held by an ideal source gave on the earlier design, is not reached. On the schematic core the band's worst is 54.3 dB (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic`), and in scratch runs on copies of the extracted netlist the drawn wiring on vbt and on GQ's and G3's tails accounted for most of the rest.
+The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.3 dB at 1 kHz and 45.2 to 45.6 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. Our aim of 57 dB, what a well held by an ideal source gave on the earlier design, is not reached. On the schematic core the band's worst is 54.3 dB (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic`), and in scratch runs on copies of the extracted netlist the drawn wiring on vbt and on GQ's and G3's tails accounted for most of the rest.
 
 ## Power-down
 
