@@ -79,8 +79,9 @@ psrr-plot: setup layout
 	  "Supply rejection at 27 C, dotted before and solid after the quiet wells, extracted core (scripts/plot_psrr.py)"
 
 # DATASHEET
-# DATASHEET
 # Run once outside CI. The tables in build/datasheet/ and the plots in doc/ are quoted in the datasheet.
+# The sweeps go past the rated amplitude and vref, so a sim may end with unmet rows and the loop goes
+# on. A run that failed leaves no figures, and the tables then stop on it.
 .PHONY: datasheet-runs
 DATASHEET_RUNS := build/datasheet/runs
 NINE_POINTS := --corner tt,slow,fast --at temp=-40,27,85
@@ -98,10 +99,11 @@ DATASHEET_SIMS := \
   "powerup --corner slow --at temp=85 --out $(DATASHEET_RUNS)/powerup" \
   "function --corner tt --at code=7 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_typical" \
   "function --corner slow --at temp=85 --at code=14 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_worst" \
-  "trim --corner tt,slow --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim" \
+  "trim --corner tt --at temp=27 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim_tt" \
+  "trim --corner slow --at temp=-40 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim_slow" \
   "function --corner tt --at code=7 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_tt" \
   "function --corner slow --at code=6 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_slow" \
-  "psrr --corner tt,slow,fast --at adc_switch=0,1 --out $(DATASHEET_RUNS)/psrr_switch" \
+  "psrr --corner tt,slow,fast --at temp=27 --at adc_switch=0,1 --out $(DATASHEET_RUNS)/psrr_switch" \
   "powerdown $(NINE_POINTS) --out $(DATASHEET_RUNS)/powerdown" \
   "missing_reference --corner tt --at iref_current=0 --at iref_resistance=5e7,1e15 --out $(DATASHEET_RUNS)/missing_reference" \
   "drift --corner tt --at temp=-40 --at iref_current=7.7678e-7 --out $(DATASHEET_RUNS)/drift_ptat_-40" \
@@ -115,10 +117,10 @@ datasheet-runs: setup layout
 	@( date -u +"started %Y-%m-%d %H:%M:%S UTC"; \
 	  for run in $(DATASHEET_SIMS); do \
 	    echo "signoff sim datasheet/datasheet.toml $$run -j 8"; \
-	    signoff sim datasheet/datasheet.toml $$run -j 8 || exit 1; \
+	    signoff sim datasheet/datasheet.toml $$run -j 8 || echo "unmet rows or failed runs: $$run"; \
 	  done; \
-	  date -u +"finished %Y-%m-%d %H:%M:%S UTC" ) > build/datasheet/runs.log 2>&1; status=$$?; \
-	  cat build/datasheet/runs.log; exit $$status
+	  date -u +"finished %Y-%m-%d %H:%M:%S UTC" ) > build/datasheet/runs.log 2>&1; \
+	  cat build/datasheet/runs.log
 	$(PYTHON) scripts/datasheet.py tables $(DATASHEET_RUNS) build/datasheet
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUNS) doc

@@ -159,25 +159,25 @@ Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasb
      - high
      - A range bench (benches/range.sp) repeats the trim search and sweeps vin outward from 1.65 V at the picked code. The pairs' n-wells sit on a filtered supply (about 1 MOhm of rppd from vdd and 1.5 pF to vss), which raises their VSG by the body effect without coupling the supply into n1 and n2. The gate capacitance to the well raised Q, so C2 took the array's former dummy unit and the trim unit and mirror segments grew to keep the corner and VK at typical. Project rows range_low (at most 1.55 V) and range_high (at least 1.75 V) at the nine points. The note Input range floor at slow, 85 C records the three attempts.
      - Range bench at the nine points.
-     - 1.547 to 1.782 V at slow, 85 C, the worst point for both ends; the floor is 1.243 to 1.547 V and the ceiling 1.782 to 1.888 V over the nine points. The THD at 200 mVpp was not run (datasheet_update in signoff/pending). Met.
+     - 1.547 to 1.782 V at slow, 85 C, the worst point for both ends; the floor is 1.243 to 1.547 V and the ceiling 1.782 to 1.888 V over the nine points. Met. In the datasheet run of 2026-12-26 (all three blocks extracted) a 200 mVpp tone at 20 kHz gives -29.3 dBc at slow, 85 C, code 14 against -41.0 dBc at typical, and 150 mVpp gives -48.8 dBc there; the datasheet gives the sweep and rates 60 mVpp.
    * - F9
      - 100 mV between vref and the input's common mode lowers f0 by 25 to 36% and the THD to -32 dBc at slow.
      - medium
      - The datasheet states the tolerance.
      - Datasheet run at vref 25, 50 and 100 mV from the input.
-     - Not run yet; listed in signoff/pending as datasheet_update.
+     - Datasheet run of 2026-12-26 (all three blocks extracted), tt 27 C and slow -40 C at the trimmed code: 25 mV moves f0 by at most 2.8% with THD below -47 dBc; 100 mV lowers f0 by 21 to 35% and gives -32.5 dBc at slow. The datasheet specifies vref within 25 mV of the input's common mode.
    * - F10
      - The supply rejection fell to 41 dB at 1 MHz and 23 dB at 4 to 5 MHz, where the SAR ADC's switching lands, and the buffer passed it.
      - medium
      - The buffer's tail and load gates hang on their own node, fed through about 200 kOhm of rppd and held to vdd by 4 pF, so they follow vdd at high frequency (note Buffer supply rejection and offset share). The psrr bench sweeps to 10 MHz and prints psrr_1mhz_db; project row psrr_1mhz (at least 40 dB at every corner, our aim 50 dB).
      - psrr bench at every corner.
-     - 46.8 to 46.9 dB at 1 MHz, short of the 50 dB aim because n2 itself carries -48 to -50 dB of supply at 1 MHz (buffer work on the schematic core). At 1 kHz 70.7 to 72.4 dB, against 96 dB before, because the wells now follow vdd at low frequency (note Pair wells on vdd carried the supply). The datasheet's curve to 10 MHz is not drawn yet (datasheet_update). Met.
+     - 46.8 to 46.9 dB at 1 MHz, short of the 50 dB aim because n2 itself carries -48 to -50 dB of supply at 1 MHz (buffer work on the schematic core). At 1 kHz 70.7 to 72.4 dB, against 96 dB before, because the wells now follow vdd at low frequency (note Pair wells on vdd carried the supply). Met. The datasheet run of 2026-12-26 (all three blocks extracted, 27 C) draws the curve from 1 kHz to 10 MHz with the switch closed and open: 44.2 to 46.9 dB at 1 MHz, and at 10 MHz 36.7 to 38.0 dB closed and 30.6 to 30.7 dB open.
    * - F11
      - A missing reference is silent: with 50 MOhm left on the pin the filter settles into a 15 kHz low-pass, and with the pin open vout parks near 0.37 V.
      - low
      - The datasheet says so.
-     - None.
-     - Not written yet; listed in signoff/pending as datasheet_update.
+     - Datasheet run of the missing reference (benches/missing_reference.sp).
+     - Datasheet run of 2026-12-26 (tt, code 7, all three blocks extracted): with 50 MOhm left on the pin the DC level stays normal and a 20 kHz tone loses 4.9 dB; with the pin open vout rests at 0.42 V. The datasheet says so and recommends a system check of the reference.
    * - F12
      - ``make typical`` failed on a fresh clone, because the function bench needs the drawn core's GDS.
      - medium

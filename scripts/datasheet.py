@@ -757,29 +757,34 @@ def thd_amplitude_table(folders):
 VREF_CORNERS = ("tt", "slow")
 
 
-def vref_tolerance_table(folder_trim, folders_function):
+def vref_tolerance_table(folders_trim, folders_function):
     """f0 at the code trimmed with vref on the input's level, and THD, with vref moved off it."""
-    trim_runs = sweep_runs(folder_trim, "trim", "vref_level")
+    trim_runs = {}
+    for folder in folders_trim:
+        trim_runs.update(sweep_runs(folder, "trim", "vref_level"))
     function_runs = {}
     for folder in folders_function:
         function_runs.update(sweep_runs(folder, "function", "vref_level"))
     rows = []
     for corner in VREF_CORNERS:
-        levels = sorted(key[3] for key in trim_runs if key[0] == corner)
-        nominal = [path for key, path in trim_runs.items() if key[0] == corner and math.isclose(key[3], REFERENCE_V)]
+        # the trim runs at the temperature of the corner's function runs
+        temperatures = {key[2] for key in function_runs if key[0] == corner}
+        if len(temperatures) != 1:
+            raise MeasureError(f"the function runs at {corner} need one temperature, not {sorted(temperatures)}")
+        temperature = temperatures.pop()
+        runs = {key[3]: path for key, path in trim_runs.items() if key[0] == corner and math.isclose(key[2], temperature)}
+        nominal = [path for level, path in runs.items() if math.isclose(level, REFERENCE_V)]
         if len(nominal) != 1:
-            raise MeasureError(f"no single trim run at {corner} with vref at {REFERENCE_V} V")
+            raise MeasureError(f"no single trim run at {corner}, {temperature:g} C with vref at {REFERENCE_V} V")
         code = trimmed(nominal[0])["code"]
         reference = code_corners(nominal[0])[code]
-        for level in levels:
-            trim_path = [path for key, path in trim_runs.items() if key[0] == corner and math.isclose(key[3], level)][0]
+        for level, trim_path in sorted(runs.items()):
             matches = [path for key, path in function_runs.items() if key[0] == corner and math.isclose(key[3], level)]
             if len(matches) != 1:
                 raise MeasureError(f"no single function run at {corner} with vref at {level} V")
             if run_parameters(matches[0]).get("code") != code:
                 raise MeasureError(f"{matches[0]} does not run at code {code}, where {corner} trims")
             corner_hz = code_corners(trim_path)[code]
-            _, _, temperature = run_point(trim_path)
             rows.append([point_label(corner, temperature), code, signed((level - REFERENCE_V) * 1e3, 0),
                          f"{corner_hz / 1e3:.1f}", f"{(corner_hz / reference - 1) * 100:+.1f}",
                          f"{figure(printed_figures(matches[0]), 'thd_dbc', matches[0]):.1f}"])
@@ -820,16 +825,27 @@ def psrr_switch_table(folder):
 IREF_CONDITIONS = {5e7: "source off, 50 MOhm to vdd", 1e15: "pin open"}
 
 
+FLOOR_LEVEL_V = 1.55
+
+
 def powerdown_table(folder_powerdown, folder_missing):
-    runs = bench_runs(folder_powerdown, "powerdown")
+    """Power-down figures at the nine points, with the wake-up also timed with the input at the range's floor."""
+    paths = run_folders(folder_powerdown, "powerdown")
+    centre = keyed_runs([path for path in paths if "input_level" not in run_parameters(path)], run_point)
+    floor = keyed_runs([path for path in paths if math.isclose(run_parameters(path).get("input_level", 0.0), FLOOR_LEVEL_V)],
+                       run_point)
     rows = []
     for corner, temperature in POINTS:
-        path = pick(runs, corner, temperature)
+        path = pick(centre, corner, temperature)
         figures = printed_figures(path)
+        floor_path = pick(floor, corner, temperature)
         rows.append([point_label(corner, temperature), f"{figure(figures, 'pd_current_na', path):.2f}",
-                     f"{figure(figures, 'wakeup_us', path):.1f}", f"{figure(figures, 'vout_leak_na', path):.2f}"])
+                     f"{figure(figures, 'wakeup_us', path):.1f}",
+                     f"{figure(printed_figures(floor_path), 'wakeup_us', floor_path):.1f}",
+                     f"{figure(figures, 'vout_leak_na', path):.2f}"])
     text = "# Power-down at the nine points\n\n" + blocks_line(extracted_blocks(path)) + "\n"
-    text += markdown_table(["point", "current with pd high (nA)", "wake-up to 1 mV (us)", "vout leakage (nA)"], rows)
+    text += markdown_table(["point", "current with pd high (nA)", "wake-up to 1 mV (us)",
+                            f"wake-up with the input at {FLOOR_LEVEL_V} V (us)", "vout leakage (nA)"], rows)
 
     rows = []
     for key, path in sorted(sweep_runs(folder_missing, "missing_reference", "iref_resistance").items(),
@@ -880,7 +896,7 @@ def tables(runs, output):
                                          os.path.join(runs, "trim_corners")),
         "offset_sigma.md": sigma_table([os.path.join(runs, "offset_groups"), os.path.join(runs, "offset_groups_schematic")]),
         "thd_amplitude.md": thd_amplitude_table([os.path.join(runs, f"thd_amplitude_{point}") for point in THD_POINTS]),
-        "vref_tolerance.md": vref_tolerance_table(os.path.join(runs, "vref_trim"),
+        "vref_tolerance.md": vref_tolerance_table([os.path.join(runs, f"vref_trim_{corner}") for corner in VREF_CORNERS],
                                                   [os.path.join(runs, f"vref_function_{corner}") for corner in VREF_CORNERS]),
         "psrr_switch.md": psrr_switch_table(os.path.join(runs, "psrr_switch")),
         "powerdown.md": powerdown_table(os.path.join(runs, "powerdown"), os.path.join(runs, "missing_reference")),

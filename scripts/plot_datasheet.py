@@ -35,7 +35,7 @@ def plot_drift(runs, output):
     for axes in (left, right):
         axes.axhline(200, color="0.5", linewidth=0.5)
         axes.grid(True, linewidth=0.3)
-    extracted = blocks_title(os.path.join(runs, "drift_temperature", "spec", "drift", "tt"))
+    extracted = blocks_title(datasheet.run_folders(os.path.join(runs, "drift_temperature"), "drift")[0])
     figure.suptitle(f"f0 at a fixed code {curve['code']}, constant iref, {extracted} (scripts/plot_datasheet.py)",
                     fontsize=8)
     figure.tight_layout()
@@ -60,7 +60,7 @@ def plot_trimmed(runs, output):
     axes.set_ylim(-20, 1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout / source (dB)")
-    axes.set_title(f"Trimmed response at the nine points, {blocks_title(folder)} (scripts/plot_datasheet.py)", fontsize=9)
+    axes.set_title(f"Trimmed response at the nine points\n{blocks_title(folder)} (scripts/plot_datasheet.py)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -84,7 +84,7 @@ def plot_psrr_switch(runs, output):
     axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection (dB)")
-    axes.set_title(f"Supply rejection, sampling switch closed and open, {blocks_title(folder)} (scripts/plot_datasheet.py)",
+    axes.set_title(f"Supply rejection, sampling switch closed and open\n{blocks_title(folder)} (scripts/plot_datasheet.py)",
                    fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")

@@ -31,6 +31,7 @@ The iref pin voltages come from the common-mode run below. A current source feed
 | input common mode | 1.65 V; the DC input range and the common-mode table below give the margins |
 | input signal | 60 mVpp nominal; 1% THD at 211 mVpp (tt, 20 kHz, records run) |
 | reference current | 1 uA |
+| vref | within 25 mV of the input's common mode (see vref against the input's level) |
 | load | sg13_hv transmission gate into 2 pF, clocked at 1 MS/s with a 500 ns acquisition |
 
 ## Performance
@@ -41,8 +42,10 @@ The runs behind every figure:
 |---|---|---|---|
 | sign-off | `signoff run signoff/rasbiq.toml` (13 min 35 s) | 2026-12-25 | bias, core and buffer |
 | blocks | `signoff run` of signoff/core.toml, signoff/bias.toml and signoff/buffer.toml | 2026-12-25 | each block alone |
-| datasheet | `make datasheet-runs` (18 min 49 s) | 2026-12-25 | core; bias and buffer schematic; the one-cell runs are schematic |
+| datasheet | `make datasheet-runs`, 57 min on 8 cores (see below) | 2026-12-25 and 26 | bias, core and buffer; the common-mode run and the one-cell runs are schematic |
 | rejection curves | `make psrr-plot`, against the same bench run in a checkout of commit fd04f5e | 2026-12-25 | core of each design; bias and buffer schematic |
+
+The datasheet runs of 23:33 to 00:30 UTC ran in three parts with the commands that `make datasheet-runs` lists. The make target stopped at its first sweep with an unmet row (THD at 200 mVpp at slow, 85 C), so the rest ran by hand with the same commands, and the loop now goes on past unmet rows. The vref and supply-rejection sweeps were then run once more with the temperature given, because the first ones held each point twice.
 | records | `make records-transistors`, `make model-parameters records` | 2026-12-25 | core (transistors); model |
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. The column below says what was extracted.
@@ -105,6 +108,20 @@ The range bench repeats the trim search, then sweeps vin in 2 mV steps from 1.65
 
 At both ends a diode-side pair device leaves saturation: G2's (gate n2) at the floor and G1's (gate vref) at the ceiling, because the mirror's diode node VK rises as the tail current steers into it. G1's and G2's wells sit on the quiet well near vdd, so the body effect raises their VSG by about 0.1 V, which pushed the window at slow, 85 C from 1.60 to 1.72 V (wells on the sources) out to 1.547 to 1.781 V. Below the floor the loop lets go and vout falls towards 0.3 to 0.9 V until the input comes back.
 
+### THD at the floor of the range
+
+The range is narrowest at slow, 85 C, where the trim picks code 14. The function bench at 20 kHz ran there and at typical with the amplitude swept (datasheet run, all three blocks extracted):
+
+| input (mVpp) | tt 27 C, code 7 (dBc) | slow 85 C, code 14 (dBc) |
+|---|---|---|
+| 30 | -69.8 | -68.8 |
+| 60 | -60.9 | -63.0 |
+| 100 | -53.2 | -56.6 |
+| 150 | -46.3 | -48.8 |
+| 200 | -41.0 | -29.3 |
+
+At the nominal 60 mVpp the worst point is no worse than typical, and both stay below -46 dBc up to 150 mVpp. At 200 mVpp the trough of the tone reaches 1.55 V, the floor at that point, and the THD rises to -29.3 dBc against -41.0 dBc at typical, beyond the -35 dBc limit. The limit is met at 60 mVpp at every point of the sign-off run.
+
 The n-well junctions of the two pair wells leak about 20 pA to the substrate at 85 C by the kit's junction data, and no simulation carries them. With 60 pA drawn from the well node in the same bench, the well sits 1.47 to 2.28 mV below vdd at 85 C (worst fast) and the window at slow, 85 C moves by under 0.1 mV.
 
 ## Supply rejection
@@ -121,9 +138,51 @@ The psrr bench drives the supply through its 1 Ohm with an AC source, with the s
 
 The worst point lies at 200 kHz, the top of the band, at every point. At 27 C the rejection is 70.3 to 71.3 dB at 1 kHz and 45.2 to 45.6 dB at 1 MHz. The plot compares the same bench on the design with all four wells on a filtered vdd (commit fd04f5e), where the band fell to 42.2, 44.5 and 40.1 dB at tt, slow and fast near 130 kHz (27 C). Below the quiet well's corner near 2 kHz the well still follows vdd, which sets the 1 kHz figure. Our aim of 57 dB, what a well held by an ideal source gave on the earlier design, is not reached. On the schematic core the band's worst is 54.3 dB (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic`), and in scratch runs on copies of the extracted netlist the drawn wiring on vbt and on GQ's and G3's tails accounted for most of the rest.
 
+### With the sampling switch open
+
+![Supply rejection with the sampling switch closed and open](psrr_switch.png)
+
+The same bench at the three corners at 27 C, with the ADC's switch held closed and held open (datasheet run, all three blocks extracted), in dB:
+
+| point | switch | 1 kHz | worst 1 to 200 kHz | 1 MHz | 10 MHz | worst 1 kHz to 10 MHz |
+|---|---|---|---|---|---|---|
+| tt 27 C | closed | 70.7 | 53.4 at 200 kHz | 45.4 | 37.4 | 37.4 at 10.00 MHz |
+| tt 27 C | open | 70.7 | 53.4 at 200 kHz | 45.9 | 30.7 | 30.7 at 10.00 MHz |
+| slow 27 C | closed | 70.3 | 53.4 at 200 kHz | 46.3 | 38.0 | 38.0 at 10.00 MHz |
+| slow 27 C | open | 70.3 | 53.5 at 200 kHz | 46.9 | 30.6 | 30.6 at 10.00 MHz |
+| fast 27 C | closed | 71.0 | 53.1 at 200 kHz | 44.2 | 36.7 | 36.7 at 10.00 MHz |
+| fast 27 C | open | 71.0 | 53.2 at 200 kHz | 44.7 | 30.6 | 30.6 at 10.00 MHz |
+
+The switch matters only above about 3 MHz, where the 2 pF it connects loads the buffer's output. With the switch open the rejection falls to 30.6 dB at 10 MHz, the end of the sweep, against 36.7 to 38.0 dB with it closed. The dip near 600 kHz (43 to 45 dB) and the peak near 1.7 MHz are nearly the same in both.
+
 ## Power-down
 
-pd high draws 0.07 to 0.33 nA from vdd, the PMOS reference's output device included, and vout leaks at most 0.36 nA with the pin forced to 0.3 or 3.0 V (sign-off run, nine points, worst at fast 85 C). From pd falling, vout is within 1 mV of its settled value after 8.7 to 10.4 us, the longest at tt -40 C, and after 9.4 us at slow 85 C with the input at 1.55 V, the floor of the range. vout is averaged over one ADC clock period for this, because each switch edge kicks it by up to 2 mV for some 20 ns. After a second wake-up the 20 kHz gain and THD equal those of a run that never slept within 0.0033 dB and 0.77 dB. The run that never slept powers up with pd low, so its quiet well is still settling while the tone is read. The vref pin still feeds the core's off devices in power-down, about 19 pA a cell at fast, 85 C in a scratch run outside the project on an earlier design, and that current is not counted.
+pd high draws 0.07 to 0.31 nA from vdd, the PMOS reference's output device included, and vout leaks at most 0.34 nA with the pin forced to 0.3 or 3.0 V. From pd falling, vout is within 1 mV of its settled value after 8.9 to 10.6 us, and after 8.0 to 11.0 us with the input at 1.55 V, the floor of the range at slow, 85 C. vout is averaged over one ADC clock period for this, because each switch edge kicks it by up to 2 mV for some 20 ns. Datasheet run at the nine points (all three blocks extracted):
+
+| point | current with pd high (nA) | wake-up to 1 mV (us) | wake-up with the input at 1.55 V (us) | vout leakage (nA) |
+|---|---|---|---|---|
+| tt -40 C | 0.07 | 10.6 | 10.4 | 0.17 |
+| tt 27 C | 0.10 | 10.1 | 9.2 | 0.26 |
+| tt 85 C | 0.20 | 9.8 | 8.6 | 0.33 |
+| slow -40 C | 0.08 | 10.6 | 11.0 | 0.16 |
+| slow 27 C | 0.10 | 9.1 | 9.9 | 0.24 |
+| slow 85 C | 0.17 | 8.9 | 9.6 | 0.33 |
+| fast -40 C | 0.08 | 9.7 | 10.5 | 0.18 |
+| fast 27 C | 0.10 | 9.7 | 8.6 | 0.27 |
+| fast 85 C | 0.31 | 9.6 | 8.0 | 0.34 |
+
+After a second wake-up the 20 kHz gain and THD equal those of a run that never slept within 0.0033 dB and 0.78 dB (sign-off run). The run that never slept powers up with pd low, so its quiet well is still settling while the tone is read. The vref pin still feeds the core's off devices in power-down, about 19 pA a cell at fast, 85 C in a scratch run outside the project on an earlier design, and that current is not counted.
+
+### Missing reference
+
+Nothing in the IP detects a missing iref. The missing_reference bench powers the IP up with the iref source off and reads vout 800 to 1000 us later, with a 60 mVpp tone at 20 kHz from 700 us (datasheet run, tt, code 7):
+
+| point | iref pin | mean vout (V) | vout - vin (mV) | gain at 20 kHz (dB) |
+|---|---|---|---|---|
+| tt 27 C | source off, 50 MOhm to vdd | 1.651 | +1.0 | -4.93 |
+| tt 27 C | pin open | 0.421 | -1228.6 | -35.51 |
+
+With the bench's 50 MOhm from the pin to vdd still feeding the bias, the filter settles with a normal DC level, but a 20 kHz tone loses 4.9 dB, which puts the corner near 17 kHz if the response keeps its Butterworth shape. With the pin open the tails carry no current, and vout rests near 0.42 V. The design review (F11) found both cases recover when iref returns; that was not run again here. The system must therefore check the reference itself, for example by reading the ADC's code for a known input after power-up.
 
 ### Power-up
 
@@ -140,19 +199,19 @@ Until then a DC input near the floor of the range can be out of range. We recomm
 
 ![Trimmed response at the nine points](response_corners.png)
 
-The trim picks the code whose -3 dB point is nearest 200 kHz. Datasheet run, trim bench (core extracted, bias and buffer schematic):
+The trim picks the code whose -3 dB point is nearest 200 kHz. Datasheet run, trim bench (all three blocks extracted):
 
 | point | f0 at code 7 (kHz) | trimmed code | trimmed f0 (kHz) | offset (mV) |
 |---|---|---|---|---|
-| tt -40 C | 238.1 | 3 | 194.9 | +0.058 |
+| tt -40 C | 238.1 | 3 | 194.9 | +0.057 |
 | tt 27 C | 203.0 | 7 | 203.0 | -0.008 |
-| tt 85 C | 179.5 | 10 | 202.5 | -0.123 |
-| slow -40 C | 209.3 | 6 | 200.4 | -0.057 |
-| slow 27 C | 177.9 | 10 | 200.2 | -0.177 |
-| slow 85 C | 156.7 | 14 | 201.2 | -0.442 |
-| fast -40 C | 272.4 | 1 | 195.7 | +0.155 |
-| fast 27 C | 233.4 | 4 | 201.4 | +0.146 |
-| fast 85 C | 206.8 | 6 | 197.6 | +0.124 |
+| tt 85 C | 179.5 | 10 | 202.4 | -0.123 |
+| slow -40 C | 209.3 | 6 | 200.3 | -0.058 |
+| slow 27 C | 177.9 | 10 | 200.2 | -0.178 |
+| slow 85 C | 156.7 | 14 | 201.2 | -0.443 |
+| fast -40 C | 272.3 | 1 | 195.6 | +0.154 |
+| fast 27 C | 233.3 | 4 | 201.4 | +0.146 |
+| fast 85 C | 206.8 | 6 | 197.5 | +0.124 |
 
 ## THD against amplitude
 
@@ -173,7 +232,7 @@ Transistors at tt, code 7, with the sampling switch held closed (records run). W
 
 ## Common-mode range
 
-One schematic transconductor sits on the real bias block at the code, with both inputs at 1.65 V, its output held at 1.65 V and its well on vdd (where G1's and G2's quiet well rests at DC), and the extracted core loads vbt. GQ and G3 have their wells on their sources, which lowers their VGS and only raises their ceiling. A buffer on the bias block follows 1.65 V beside it. The saturation voltages (VDSsat) and gate-source voltages (VGS, magnitudes) are the devices' own at that operating point.
+One schematic transconductor sits on the real bias block at the code, with both inputs at 1.65 V, its output held at 1.65 V and its well on vdd (where G1's and G2's quiet well rests at DC), and the core loads vbt. The run takes the schematic blocks, because it probes the cell's and the buffer's devices by name, which an extraction renumbers, and at DC the extraction adds only capacitance. GQ and G3 have their wells on their sources, which lowers their VGS and only raises their ceiling. A buffer on the bias block follows 1.65 V beside it. The saturation voltages (VDSsat) and gate-source voltages (VGS, magnitudes) are the devices' own at that operating point.
 
 | node | floor | ceiling |
 |---|---|---|
@@ -181,7 +240,7 @@ One schematic transconductor sits on the real bias block at the code, with both 
 | output-side input (vin of G1, n1 of G3 and GQ, vref of G2) | 1.65 V + VDSsat(pair) - VGS(pair) | vdd - VDSsat(tail) - VGS(pair) |
 | output (n1, n2) | where the top segment of the output stack leaves saturation | 1.65 V + VGS(pair) - VDSsat(pair) |
 
-vref feeds both sides, so its range is the overlap of the two. Datasheet run, ranges in V, margin from a 60 mVpp signal at 1.65 V to the nearest end:
+vref feeds both sides, so its range is the overlap of the two. Datasheet run (schematic blocks), ranges in V, margin from a 60 mVpp signal at 1.65 V to the nearest end:
 
 | point | vdd (V) | code | iref pin (V) | VK (V) | vin and n1 as inputs | vref | n2 as input | n1 and n2 as outputs | buffer input | least margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -211,6 +270,29 @@ Least margin from 1.65 V +- 30 mV to a range end: 80 mV (vin and n1 as inputs, s
 - The output range never limits.
 - The iref pin sits at 1.27 V (fast, 85 C) to 1.71 V (slow, -40 C), the same at codes 0 and 15.
 
+## vref against the input's level
+
+The cells compare each node with vref, so vref should sit at the input's common mode. With vin at 1.65 V and vref moved, the trim bench gives f0 at the code that each point trims to with vref at 1.65 V, and the function bench the THD of a 60 mVpp tone at 20 kHz at that code (datasheet run, all three blocks extracted):
+
+| point | code | vref - 1.65 V (mV) | f0 (kHz) | f0 change (%) | THD at 60 mVpp (dBc) |
+|---|---|---|---|---|---|
+| tt 27 C | 7 | -100 | 160.7 | -20.8 | -37.8 |
+| tt 27 C | 7 | -50 | 193.7 | -4.6 | -46.7 |
+| tt 27 C | 7 | -25 | 201.4 | -0.8 | -54.1 |
+| tt 27 C | 7 | +0 | 203.0 | +0.0 | -60.9 |
+| tt 27 C | 7 | +25 | 198.9 | -2.0 | -50.2 |
+| tt 27 C | 7 | +50 | 188.7 | -7.0 | -44.6 |
+| tt 27 C | 7 | +100 | 150.6 | -25.8 | -36.6 |
+| slow -40 C | 6 | -100 | 141.7 | -29.3 | -33.5 |
+| slow -40 C | 6 | -50 | 187.1 | -6.6 | -43.4 |
+| slow -40 C | 6 | -25 | 197.7 | -1.3 | -50.8 |
+| slow -40 C | 6 | +0 | 200.3 | +0.0 | -58.7 |
+| slow -40 C | 6 | +25 | 194.8 | -2.8 | -47.5 |
+| slow -40 C | 6 | +50 | 181.2 | -9.6 | -41.6 |
+| slow -40 C | 6 | +100 | 131.0 | -34.6 | -32.5 |
+
+Within 25 mV f0 moves by at most 2.8% and the THD stays below -47 dBc. 50 mV costs up to 9.6% of f0, which the trim cannot take back if it was set with vref elsewhere, and 100 mV brings the THD to -32.5 dBc at slow, beyond the -35 dBc limit. We therefore specify vref within 25 mV of the input's common mode.
+
 ## f0 against temperature and supply
 
 ![f0 at code 7 against temperature and supply](f0_drift.png)
@@ -235,7 +317,19 @@ Typical (tt, 27 C) at code 7.
 | 3.3 | 203.0 | +0.00 | 7 |
 | 3.6 | 203.6 | +0.30 | 7 |
 
-A part trimmed once at 27 C therefore runs 17% fast at -40 C and 12% slow at 85 C (datasheet run), outside 190 to 210 kHz. To hold f0, iref must rise with temperature as (f0(27 C)/f0(T))^(1/n), where n is the slope of log f0 against log tail current over the 16 codes. The table's last columns compare that iref with a current proportional to absolute temperature and give the f0 error such a current would leave. That error rests on the exponent and was not simulated. Otherwise the trim code must follow temperature, as the best codes show.
+A part trimmed once at 27 C therefore runs 17% fast at -40 C and 12% slow at 85 C (datasheet run), outside 190 to 210 kHz. To hold f0, iref must rise with temperature as (f0(27 C)/f0(T))^(1/n), where n is the slope of log f0 against log tail current over the 16 codes. The table's last columns compare that iref with a current proportional to absolute temperature and give the f0 error such a current would leave, estimated from the exponent.
+
+The drift bench then ran with such a PTAT iref, 1 uA at 27 C scaled by the absolute temperature, at code 7 (datasheet run, tt, all three blocks extracted):
+
+| temp (C) | iref (uA) | f0 (kHz) | against 27 C (%) |
+|---|---|---|---|
+| -40 | 0.7768 | 204.0 | +0.5 |
+| 0 | 0.9100 | 203.7 | +0.3 |
+| 27 | 1.0000 | 203.0 | +0.0 |
+| 55 | 1.0933 | 202.0 | -0.5 |
+| 85 | 1.1932 | 200.8 | -1.1 |
+
+f0 then stays within 1.1% of its 27 C value from -40 to 85 C, against 17% and 12% with a constant iref, so a part trimmed once at 27 C stays inside 190 to 210 kHz when its reference is PTAT. The simulated error is a little larger than the estimate (-0.4% at 85 C), because the exponent itself rises with temperature. Otherwise the trim code must follow temperature, as the best codes show.
 
 The trim bench's operating point failed at tt and 0 C at 14 of its 16 codes in an earlier design (note Trim bench operating point at 0 C), so the temperature runs above use a copy of the trim deck with a .nodeset of n1, n2 and vout at 1.65 V (benches/drift.sp).
 
@@ -243,7 +337,7 @@ The trim bench's operating point failed at tt and 0 C at 14 of its 16 codes in a
 
 ### Systematic offset by source
 
-Each cell pushes go (VK - 1.65 V) into its output node. Referred to the output, G1, G2 and GQ each give -e/A and G3 gives +e/A, with e = VK - 1.65 V and A the cell's gain, so G3 cancels GQ and the cells leave -(e1 + e2)/A. The buffer adds its own vout - n2. Datasheet run, at the code that the trim picks (e from each cell's diode node in the extracted core, A from the schematic cell at the same point and code):
+Each cell pushes go (VK - 1.65 V) into its output node. Referred to the output, G1, G2 and GQ each give -e/A and G3 gives +e/A, with e = VK - 1.65 V and A the cell's gain, so G3 cancels GQ and the cells leave -(e1 + e2)/A. The buffer adds its own vout - n2. Datasheet run, at the code that the trim picks (e from each cell's diode node, all three blocks extracted, A from the schematic cell at the same point and code):
 
 Diode node of each cell in the loop against 1.65 V, and one cell's gain (schematic cell).
 
@@ -263,13 +357,13 @@ Output offset by source (mV).
 
 | point | code | G1 | G2 | GQ | G3 | G3 + GQ | buffer | sum | operating point | trim bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 3 | +0.054 | +0.054 | +0.054 | -0.054 | +0.000 | -0.052 | +0.057 | +0.058 | +0.058 |
-| tt 27 C | 7 | -0.003 | -0.003 | -0.004 | +0.004 | +0.000 | -0.001 | -0.008 | -0.008 | -0.008 |
+| tt -40 C | 3 | +0.054 | +0.054 | +0.054 | -0.054 | +0.000 | -0.052 | +0.056 | +0.057 | +0.057 |
+| tt 27 C | 7 | -0.003 | -0.003 | -0.004 | +0.004 | +0.000 | -0.002 | -0.008 | -0.008 | -0.008 |
 | tt 85 C | 10 | -0.090 | -0.091 | -0.091 | +0.091 | +0.000 | +0.058 | -0.123 | -0.123 | -0.123 |
-| slow -40 C | 6 | +0.008 | +0.008 | +0.008 | -0.008 | +0.000 | -0.073 | -0.057 | -0.057 | -0.057 |
-| slow 27 C | 10 | -0.074 | -0.074 | -0.074 | +0.074 | +0.000 | -0.028 | -0.176 | -0.177 | -0.177 |
-| slow 85 C | 14 | -0.229 | -0.230 | -0.230 | +0.230 | +0.000 | +0.025 | -0.434 | -0.442 | -0.442 |
-| fast -40 C | 1 | +0.088 | +0.088 | +0.088 | -0.088 | +0.000 | -0.027 | +0.150 | +0.155 | +0.155 |
+| slow -40 C | 6 | +0.008 | +0.008 | +0.008 | -0.008 | +0.000 | -0.074 | -0.058 | -0.058 | -0.058 |
+| slow 27 C | 10 | -0.074 | -0.074 | -0.074 | +0.074 | +0.000 | -0.029 | -0.177 | -0.178 | -0.178 |
+| slow 85 C | 14 | -0.229 | -0.230 | -0.230 | +0.230 | +0.000 | +0.024 | -0.435 | -0.443 | -0.443 |
+| fast -40 C | 1 | +0.088 | +0.088 | +0.088 | -0.088 | +0.000 | -0.027 | +0.149 | +0.154 | +0.154 |
 | fast 27 C | 4 | +0.057 | +0.057 | +0.057 | -0.057 | +0.000 | +0.031 | +0.145 | +0.146 | +0.146 |
 | fast 85 C | 6 | +0.013 | +0.013 | +0.013 | -0.013 | +0.000 | +0.098 | +0.124 | +0.124 | +0.124 |
 
@@ -279,27 +373,27 @@ The diode nodes of G3 and GQ agree within 1 mV at every point, so their residual
 
 Datasheet run, with only one group's devices mismatched in each run (the kit's mm_ok switched off on the others, in copies of the netlists under build/; an rppd of the buffer or the bias block draws with its block). The power-down switches, the dummies and the quiet well's devices fall in the groups by their type (a core NMOS with the mirrors, the long PMOS on vbt with the tails, any other core PMOS with the pairs); none of them carries signal current.
 
-tt 3.3 V 27 C, code 7, 30 samples with seeds 1 to 30. Bias and buffer schematic in both runs.
+tt 3.3 V 27 C, code 7, 30 samples with seeds 1 to 30, on the extracted IP and on the schematic of all three blocks.
 
-| group | devices, core extracted | sigma, core extracted (mV) | devices, core schematic | sigma, core schematic (mV) |
+| group | devices, extracted bias, buffer, core | sigma, extracted bias, buffer, core (mV) | devices, all schematic | sigma, all schematic (mV) |
 |---|---|---|---|---|
 | pairs | 46 | 0.702 | 12 | 0.670 |
 | mirrors | 42 | 0.937 | 34 | 0.929 |
 | tails | 14 | 0.002 | 14 | 0.002 |
-| bias | 47 | 0.007 | 47 | 0.007 |
-| buffer | 20 | 0.554 | 20 | 0.554 |
-| root-sum-square of the groups |  | 1.295 |  | 1.272 |
-| every device at once | 169 | 1.490 | 127 | 1.646 |
+| bias | 123 | 0.007 | 47 | 0.007 |
+| buffer | 42 | 0.716 | 20 | 0.553 |
+| root-sum-square of the groups |  | 1.372 |  | 1.272 |
+| every device at once | 267 | 1.263 | 127 | 1.646 |
 
-The buffer's group reads 0.55 mV here, below the 1.0 mV aim, against 0.77 mV in the run on the design with all four wells filtered from vdd. The buffer did not change, so the step comes from the draws: the core's new devices change the order in which the netlist hands the 30 seeds' draws to the devices. The mirrors of the four cells are the largest group. A device with its mismatch off takes no random draw, so the others draw different values than in the run with every device, and each group's sigma is an estimate from its own 30 samples.
+On the extracted IP every device at once gives 1.26 mV, as the sign-off run's offset_sigma does, against 1.65 mV on the schematic. The extraction splits every multi-finger device into its fingers (267 MOS devices against 127, dummies included), each with its own draw, so the 30 seeds' draws fall differently in the two runs. The buffer's group reads 0.72 mV extracted and 0.55 mV schematic, and the root-sum-square of the groups 1.37 and 1.27 mV. With 30 samples a sigma is known to about 13%, so these differences show how loose each estimate is rather than a change in the design. The mirrors of the four cells are the largest group in both runs, the pairs and the buffer next.
 
 ### f0 over the corners before and after trim
 
-Datasheet run, trim bench at the nine points.
+Datasheet run, trim bench at the nine points, all three blocks extracted.
 
 |  | lowest (kHz) | highest (kHz) | highest / lowest | worst against 200 kHz (%) |
 |---|---|---|---|---|
-| before trim (code 7) | 156.7 | 272.4 | 1.738 | +36.2 |
-| after trim | 194.9 | 203.0 | 1.042 | -2.5 |
+| before trim (code 7) | 156.7 | 272.3 | 1.738 | +36.2 |
+| after trim | 194.9 | 203.0 | 1.042 | -2.6 |
 
-The trim brings every point within 2.5% of 200 kHz, inside the 3.8% that its widest step allows.
+The trim brings every point within 2.6% of 200 kHz, inside the 3.8% that its widest step allows.
