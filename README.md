@@ -86,7 +86,7 @@ The project adds its own rows to the locked ones. They hold the design review's 
 | tail_current_steps (bias alone, codes 6 and 15 against code 0; signoff/bias.toml) | at most 3 % | 0.18 % | slow 85 C | met |
 | buffer_phase_margin (buffer alone into the ADC load, locked; signoff/buffer.toml) | at least 55 deg | 58.1 deg | fast, switch closed | met |
 
-The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 51.2 dB on the extracted IP, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
+The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 51.2 dB on the extracted IP, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing on the design with the schematic bias and buffer, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
 
 The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted IP:
 
@@ -97,7 +97,7 @@ The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow 
 
 The core run catches a mirror gate line drawn one segment short, and the bias run a bit 1 unit of the trim array drawn onto bit 0's line, both by LVS.
 
-The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with the quiet well and the schematic bias and buffer; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
+The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with all three blocks extracted, and every row was met, the closest psrr_band at 50.36 dB for slow transistors with fast passives at 85 C; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
 
 ## The drawn core
 
@@ -158,7 +158,7 @@ The one-cell run is G3, whose well is on its own source, and the model gives its
 
 These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted bias, core and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range and power-down, the common-mode range at the nine points, f0 against temperature and supply at one code, and the error budget. `make datasheet-runs` makes its tables and plots.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range with the THD at its narrowest point, the supply rejection to 10 MHz with the sampling switch closed and open, power-down at the nine points and what a missing reference does, the common-mode range, the tolerance of vref, f0 against temperature with a constant and with a PTAT iref, and the error budget on the extracted IP. `make datasheet-runs` makes its tables and plots.
 
 ## Using it
 

@@ -14,4 +14,7 @@ Both were scratch runs of `signoff sim crossings/crossings.toml psrr --corner sl
 | 1 | 0.6 pF cap_cmim from vbt to vdd in the top level | 49.98 dB (1 MHz rose from 44.8 to 46.4 dB) |
 | 2 | the well held by 1 nF to ground, a quiet well | 48.00 dB |
 
-Attempt 2 shows that the well's residual ripple partly cancels the main path at 200 kHz, so a quieter well would not mend the row. A capacitor from vbt to vss instead of vdd dropped it to 32.8 dB, which rules out a vbt that follows vdd too loosely. The main path is not found yet, so the case stands in signoff/pending as crossing_psrr_band with its best figure, 49.94 dB. The three locked corners meet the row with 50.78 dB at worst.
+Attempt 2 shows that the well's residual ripple partly cancels the main path at 200 kHz, so a quieter well would not mend the row. A capacitor from vbt to vss instead of vdd dropped it to 32.8 dB, which rules out a vbt that follows vdd too loosely. The main path is not found yet. The three locked corners met the row with 50.78 dB at worst on that design.
+
+## Fix
+No change to the core mended it. With the bias and the buffer drawn and extracted, `make crossings` of 2026-12-26 gives 50.36 dB at the same point, and the locked corners 51.24 dB at worst, so the row is met at every point that was run. The margin is 0.36 dB, and the path that sets the band's worst point is still not named; the drawn blocks' own wiring moved it by about half a decibel at every point.
