@@ -169,7 +169,7 @@ make typical    # the main bench (whole chain, transient, ADC clocked) at tt
 make test       # the project's own tests, as .ci/run calls them
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which is what CI does after the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the response above from the last full run and the three blocks' pictures from their GDS (scripts/plot_layout.py).
+`make signoff` runs `signoff run` on every configuration in signoff/, one after another; CI runs the same configurations, the block ones beside the rasbiq one and the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the response above from the last full run and the three blocks' pictures from their GDS (scripts/plot_layout.py).
 
 ## Files
 
