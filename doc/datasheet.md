@@ -186,7 +186,7 @@ With the bench's 50 MOhm from the pin to vdd still feeding the bias, the filter 
 
 ### Power-up
 
-In power-down a switch holds the quiet well at vdd, so every wake-up starts with the body effect in place. After a power-up with pd low the well has no such help. A diode-connected PMOS lifts it to within a threshold of vdd in microseconds, and the long PMOS brings it the rest of the way with its own time constant. Datasheet run (benches/powerup.sp, slow 85 C, 3.0 V, code 14, input at 1.55 V, pd low from the start):
+In power-down a switch holds the quiet well at vdd, so every wake-up starts with the body effect in place. After a power-up with pd low the well has no such help. A diode-connected PMOS lifts it to within a threshold of vdd in microseconds, and the long PMOS brings it the rest of the way with its own time constant. Datasheet run (benches/powerup.sp, slow 85 C, 3.0 V, code 14, input at 1.55 V, pd low from the start, all three blocks extracted):
 
 | quantity | time after the supply ramp starts |
 |---|---|
@@ -217,7 +217,7 @@ The trim picks the code whose -3 dB point is nearest 200 kHz. Datasheet run, tri
 
 ![THD against amplitude](thd_amplitude.png)
 
-Records run at tt and code 7 (the records take the recommended power-up, pd high until 20 us). At 20 kHz the THD is -60.9 dBc at 60 mVpp and reaches 1% at 211 mVpp on the transistors (209 mVpp in the model). Against the input-referred noise at tt (61.8 uVrms, 1 Hz to 200 kHz) that gives a dynamic range of 61.6 dB. The note Records of the filter gives the sweeps against amplitude and frequency on both.
+Records run at tt and code 7 (extracted core, schematic bias and buffer; the records take the recommended power-up, pd high until 20 us). At 20 kHz the THD is -60.9 dBc at 60 mVpp and reaches 1% at 211 mVpp on the transistors (209 mVpp in the model). Against the input-referred noise at tt (61.8 uVrms, 1 Hz to 200 kHz) that gives a dynamic range of 61.6 dB. The note Records of the filter gives the sweeps against amplitude and frequency on both.
 
 ## Step
 
@@ -228,7 +228,7 @@ Records run at tt and code 7 (the records take the recommended power-up, pd high
 | 10 mV | 3.6% | 7.8 us |
 | 60 mV | 3.1% | 6.3 us |
 
-Transistors at tt, code 7, with the sampling switch held closed (records run). With the ADC clocked, each switch edge kicks vout by up to 1.7 mV for about 40 ns (a run on the design of commit 584e7a9, not repeated).
+Transistors at tt, code 7, with the sampling switch held closed (records run, extracted core, schematic bias and buffer). With the ADC clocked, each switch edge kicks vout by up to 1.7 mV for about 40 ns (a run on the design of commit 584e7a9, not repeated).
 
 ## Common-mode range
 
