@@ -1,5 +1,5 @@
 One Rasbiq transconductor on the bias block at every code
-.include ../cells/rasbiq.spice
+.include ../cells/bias.spice
 * The extracted core is flat, so the cell under test comes from its schematic.
 .include ../cells/transconductor.spice
 .include harness.spice
