@@ -1,5 +1,6 @@
 Whole-chain transient of Rasbiq from a supply ramp
 .include ../cells/rasbiq.spice
+.include ../cells/rasbiq4.spice
 .include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
@@ -12,7 +13,12 @@ Vsig vsig vsig_dc dc 0 sin(0 {amplitude} 20k 40u)
 Rvin vsig vin 10k
 
 * DEVICE UNDER TEST
+.if (sections == 2)
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq4
+Xsection_wire 0 xdut.n2a section_wire ; estimated wiring between the sections
+.else
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
+.endif
 Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 .control

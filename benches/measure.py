@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 TARGET_HZ = 200e3
+ALIAS_HZ = 1.02e6                   # a 1 MS/s ADC folds this tone onto 20 kHz
 OPERATING_POINT_LIMIT_V = 0.05
 
 
@@ -242,24 +243,29 @@ def trim(folder):
         print(f"vout is {offsets[worst] * 1e3:.1f} mV from vin at code {worst}; the operating point is not trusted", file=sys.stderr)
         return op_error
 
-    corners, peaks, droops = {}, {}, {}
+    # The deck's bisection leaves the responses of the codes it tried, among them the picked code
+    # and its neighbour across 200 kHz, and both ends of the range.
+    responses = {}
     for code in range(16):
         path = os.path.join(folder, f"trim_ac_{code}")
-        ac = read_table(path)
-        frequency = ac["scale"]
-        response = column(ac, "v(vout)", path) / column(ac, "v(vsig)", path)
-        corners[code] = corner_frequency(frequency, response)
-        peaks[code] = peaking_db(response)
-        droops[code] = relative_gain_db(frequency, response, 100e3)
-
+        if os.path.exists(path):
+            ac = read_table(path)
+            responses[code] = (ac["scale"], column(ac, "v(vout)", path) / column(ac, "v(vsig)", path))
+    for code in (0, 15):
+        if code not in responses:
+            raise MeasureError(f"{os.path.join(folder, f'trim_ac_{code}')} is missing")
+    corners = {code: corner_frequency(*response) for code, response in responses.items()}
     code = nearest_code(corners)
+    frequency, response = responses[code]
     return {
         **op_error,
         "f3db_khz": corners[code] / 1e3,
         "code": code,
         "offset_mv": offsets[code] * 1e3,
-        "peaking_db": peaks[code],
-        "gain100k_db": droops[code],
+        "peaking_db": peaking_db(response),
+        "gain100k_db": relative_gain_db(frequency, response, 100e3),
+        "gain150k_db": relative_gain_db(frequency, response, 150e3),
+        "rejection_db": -relative_gain_db(frequency, response, ALIAS_HZ),
         "f3db_code0_khz": corners[0] / 1e3,
         "f3db_code15_khz": corners[15] / 1e3,
     }
@@ -475,7 +481,7 @@ def input_range(folder):
         edges[name] = window_edge(vin, column(table, "v(vout)", path) - vin)
     path = os.path.join(folder, "range_well")
     table = read_table(path)
-    sag = float(column(table, "v(vdd)", path)[0] - column(table, "v(xdut.xcore.well)", path)[0])
+    sag = float(column(table, "v(vdd)", path)[0] - column(table, "v(well_low)", path)[0])
     return {"range_low_v": edges["range_down"], "range_high_v": edges["range_up"], "well_sag_mv": sag * 1e3}
 
 

@@ -1,5 +1,6 @@
 Function of Rasbiq after power-down and wake-up
 .include ../cells/rasbiq.spice
+.include ../cells/rasbiq4.spice
 .include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
@@ -27,7 +28,12 @@ Vsleep sleep_source 0 dc 0 pwl(0 0 {ramp} {vdd*sleeps} 20u {vdd*sleeps} 20.01u 0
 Rsleep sleep_source sleep 1k
 
 * DEVICE UNDER TEST
+.if (sections == 2)
+Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 sleep vout rasbiq4
+Xsection_wire 0 xdut.n2a section_wire ; estimated wiring between the sections
+.else
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 sleep vout rasbiq
+.endif
 Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
 .control

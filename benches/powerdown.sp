@@ -1,5 +1,6 @@
 Power-down of Rasbiq: supply current, wake-up and output leakage
 .include ../cells/rasbiq.spice
+.include ../cells/rasbiq4.spice
 .include ../cells/wire_loads.spice
 .include harness.spice
 .include adc.spice
@@ -41,7 +42,12 @@ Rforce vout force {force_ohms}
 Vpin vout pin 0
 
 * DEVICE UNDER TEST
+.if (sections == 2)
+Xdut vdd_ip 0 vin vref iref trim0 trim1 trim2 trim3 sleep pin rasbiq4
+Xsection_wire 0 xdut.n2a section_wire ; estimated wiring between the sections
+.else
 Xdut vdd_ip 0 vin vref iref trim0 trim1 trim2 trim3 sleep pin rasbiq
+.endif
 Xwires 0 xdut.vbt xdut.vbb xdut.n2 pin wire_loads ; estimated top-level wiring
 
 .control

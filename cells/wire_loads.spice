@@ -9,3 +9,10 @@ XCP3 n2 vss cparasitic c=5f ; core to buffer
 XCP4 vout vss cparasitic c=10f ; to the pin
 
 .ends wire_loads
+.subckt section_wire vss n2a
+
+* BETWEEN THE SECTIONS
+* rasbiq4 alone: section A's output to section B's input, estimated as the core to the buffer.
+XCP5 n2a vss cparasitic c=5f
+
+.ends section_wire

@@ -16,6 +16,12 @@ def butterworth(frequency, corner):
     return 1.0 / (s * s + math.sqrt(2) * s + 1.0)
 
 
+def butterworth4(frequency, corner):
+    """Two sections of Q 0.541 and 1.307 at one f0, which is also the -3 dB corner."""
+    s = 1j * frequency / corner
+    return 1.0 / ((s * s + s / 0.5412 + 1.0) * (s * s + s / 1.3066 + 1.0))
+
+
 def write_table(path, names, rows):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -283,13 +289,14 @@ def test_noise_band_outside_the_sweep_fails():
 
 # BENCH FOLDERS
 
-def write_trim_folder(folder, corners, offsets):
+def write_trim_folder(folder, corners, offsets, shape=butterworth, codes=range(16)):
     for code in range(16):
-        response = butterworth(FREQUENCY, corners[code])
-        write_table(folder / f"trim_ac_{code}", ["frequency", "v(vout)", "v(vout)", "v(vsig)", "v(vsig)"],
-                    np.column_stack([FREQUENCY] + complex_columns(response, np.ones(len(FREQUENCY)))))
         write_table(folder / f"trim_op_{code}", ["v(vout)", "v(vout)", "v(vin)"],
                     [[1.65 + offsets[code], 1.65 + offsets[code], 1.65]])
+    for code in codes:
+        response = shape(FREQUENCY, corners[code])
+        write_table(folder / f"trim_ac_{code}", ["frequency", "v(vout)", "v(vout)", "v(vsig)", "v(vsig)"],
+                    np.column_stack([FREQUENCY] + complex_columns(response, np.ones(len(FREQUENCY)))))
 
 
 def test_trim_picks_the_code_nearest_200_khz(tmp_path):
@@ -322,9 +329,35 @@ def test_trim_operating_point_error_in_both_signs(tmp_path):
     assert measure.trim(str(tmp_path))["op_error_mv"] == pytest.approx(7.0)
 
 
-def test_trim_with_a_code_missing_fails(tmp_path):
-    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16)
-    os.remove(tmp_path / "trim_ac_5")
+def test_trim_picks_among_the_codes_the_bisection_tried(tmp_path):
+    # a bisection towards 200 kHz tries 8, 4, 6 and 7 (7 falls short, 8 is above), then 0 and 15
+    corners = [130e3 + 9.5e3 * code for code in range(16)]
+    write_trim_folder(tmp_path, corners, [0.0] * 16, codes=(0, 4, 6, 7, 8, 15))
+    figures = measure.trim(str(tmp_path))
+    assert figures["code"] == 7
+    assert figures["f3db_khz"] == pytest.approx(196.5, rel=0.005)
+    assert figures["f3db_code0_khz"] == pytest.approx(130.0, rel=0.005)
+    assert figures["f3db_code15_khz"] == pytest.approx(272.5, rel=0.005)
+
+
+def test_trim_of_the_fourth_order_shape(tmp_path):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, shape=butterworth4, codes=(0, 7, 8, 15))
+    figures = measure.trim(str(tmp_path))
+    assert figures["gain100k_db"] == pytest.approx(-0.018, abs=0.005)
+    assert figures["gain150k_db"] == pytest.approx(-0.413, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(80 * math.log10(1.02e6 / 200e3), abs=0.1)
+    assert figures["peaking_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_trim_rejection_of_the_second_order_shape(tmp_path):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, codes=(0, 7, 8, 15))
+    assert measure.trim(str(tmp_path))["rejection_db"] == pytest.approx(28.3, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["trim_ac_0", "trim_ac_15", "trim_op_5"])
+def test_trim_with_an_end_or_an_operating_point_missing_fails(tmp_path, missing):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, codes=(0, 7, 8, 15))
+    os.remove(tmp_path / missing)
     with pytest.raises(measure.MeasureError):
         measure.trim(str(tmp_path))
 
@@ -510,7 +543,7 @@ def write_range_folder(folder, low, high, up=UP, down=DOWN, supply=3.0, well=2.9
     for name, vin in (("range_up", up), ("range_down", down)):
         write_table(folder / name, ["v(v-sweep)", "v(vout)", "v(vin)"],
                     [[v, v + e, v] for v, e in zip(vin, range_error(vin, low, high))])
-    write_table(folder / "range_well", ["v(v-sweep)", "v(vdd)", "v(xdut.xcore.well)"], [[0.0, supply, well]])
+    write_table(folder / "range_well", ["v(v-sweep)", "v(vdd)", "v(well_low)"], [[0.0, supply, well]])
 
 
 def test_edges_of_a_known_error():
