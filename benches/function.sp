@@ -27,7 +27,9 @@ set wr_singlescale
 set wr_vecnames
 
 save v(vout) v(vin) v(vsig) v(vsupply) i(vsupply)
-tran 10n 200u 0 20n
+* A 50 ns step limit keeps 1,000 points in each period of a 20 kHz tone; the clock's edges
+* are breakpoints, which set their own steps.
+tran 10n 200u 0 50n
 wrdata function.txt v(vout) v(vin) v(vsig) v(vsupply) i(vsupply)
 .endc
 .end

@@ -43,7 +43,9 @@ set wr_vecnames
 
 * TOGGLED
 save v(vout) v(vsig) v(sleep)
-tran 10n 200u 0 20n
+* A 50 ns step limit keeps 1,000 points in each period of a 20 kHz tone; the clock's edges
+* are breakpoints, which set their own steps.
+tran 10n 200u 0 50n
 wrdata pd_toggle_slept v(vout) v(vsig) v(sleep)
 destroy all
 
@@ -51,7 +53,7 @@ destroy all
 alterparam sleeps = 0
 reset
 save v(vout) v(vsig) v(sleep)
-tran 10n 200u 0 20n
+tran 10n 200u 0 50n
 wrdata pd_toggle_awake v(vout) v(vsig) v(sleep)
 .endc
 .end

@@ -67,9 +67,10 @@ alterparam asleep = 0
 alterparam sleep = 40u
 reset
 * The sampling switch is held closed in the long runs, because the clock's 2 ns edges would set
-* the time step of hundreds of microseconds and bear on no current drawn here.
-alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
-alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+* the time step of hundreds of microseconds and bear on no current drawn here. A held pulse still
+* sets a breakpoint at every edge, so its period runs past the end of the run.
+alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
+alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
 save i(vip)
 tran 1u 300u
 wrdata powerdown_asleep i(vip)
@@ -82,7 +83,9 @@ alterparam sleep = 20u
 alterparam wake = 40u
 reset
 save v(vout) v(sleep)
-tran 10n 100u 0 20n
+* A 50 ns step limit resolves a wake-up of about 10 us finely; the clock's edges are
+* breakpoints, which set their own steps.
+tran 10n 100u 0 50n
 wrdata powerdown_wake v(vout) v(sleep)
 destroy all
 
@@ -92,8 +95,8 @@ alterparam force_ohms = 1
 foreach level 0.3 3.0
   alterparam force_level = $level
   reset
-  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
-  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
+  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
   save i(vpin)
   tran 1u 200u
   wrdata powerdown_leak_$level i(vpin)

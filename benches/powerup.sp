@@ -29,9 +29,10 @@ echo "code = $best_code"
 reset
 
 * The sampling switch is held closed, because its 2 ns edges would set the time step of
-* milliseconds and bear on neither the well nor the loop.
-alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
-alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+* milliseconds and bear on neither the well nor the loop. A held pulse still sets a breakpoint at
+* every edge, so its period runs past the end of the run.
+alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
+alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
 save v(vout) v(vdd) v(xdut.xcore.well)
 tran 1u $&record 0 1u
 wrdata powerup v(vout) v(vdd) v(xdut.xcore.well)

@@ -36,10 +36,11 @@ set wr_singlescale
 set wr_vecnames
 
 * Hold the sampling switch closed unless clocked is set. Each clock edge kicks vout by up
-* to 1.7 mV for less than 100 ns, far outside a 0.1% band around a 10 mV step.
+* to 1.7 mV for less than 100 ns, far outside a 0.1% band around a 10 mV step. The held pulse's
+* period runs past the end of the run, because it would still set a breakpoint at every edge.
 if clocked = 0
-  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1e-6 ]
-  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1e-6 ]
+  alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
+  alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
 end
 
 echo "step = $&step" > records_step_settings.txt
