@@ -27,18 +27,32 @@ devices:
 	$(PYTHON) scripts/check_devices.py $(DEVICE_CELLS)
 
 rules: layout
-	for block in core bias buffer; do $(PYTHON) layout/rules.py build/layout/$$block.gds || exit 1; done
+	for block in core section_a section_b bias buffer; do $(PYTHON) layout/rules.py build/layout/$$block.gds || exit 1; done
 
 # LAYOUT
 # The GDS is built, never committed.
-layout: build/layout/core.gds build/layout/bias.gds build/layout/buffer.gds
+layout: build/layout/core.gds build/layout/section_a.gds build/layout/section_b.gds \
+  build/layout/bias.gds build/layout/buffer.gds
+
+# Capacitor arrays of the three cores that layout/core.py draws, rows top first, one character a unit:
+# 1 on n1 (C1), 2 on n2 (C2) and d for a dummy on vss. n1 leaves from its top unit in the third column,
+# so that column needs one, and n2 from the fourth.
+build/layout/core.gds: UNITS := 2222/2112/2112/2222
+build/layout/section_a.gds: UNITS := 2222/2d12/2112/2dd2/2222
+build/layout/section_b.gds: UNITS := dd12/1112/1112/2222
 
 # The kit's PCell library writes and deletes fixed-name files in the temporary folder, so each
 # build gets a folder of its own; the fault builds of a sign-off run draw the core at once.
+DRAW = folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+  klayout -zz -r $< -rd output=$@ $(if $(UNITS),-rd units=$(UNITS)); status=$$?; rm -rf "$$folder"; exit $$status
+
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
-	folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-	  klayout -zz -r $< -rd output=$@; status=$$?; rm -rf "$$folder"; exit $$status
+	$(DRAW)
+
+build/layout/section_a.gds build/layout/section_b.gds: layout/core.py
+	@mkdir -p build/layout
+	$(DRAW)
 
 # SIGN-OFF
 signoff: setup layout
@@ -62,7 +76,7 @@ crossings: setup layout
 # PLOTS
 # The response is drawn from the trim run of the last `make signoff`, the core from its GDS.
 plots: setup layout
-	for block in core bias buffer; do $(PYTHON) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for block in core section_a section_b bias buffer; do $(PYTHON) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, extracted bias, core and buffer, all 16 codes (scripts/plot_response.py)"

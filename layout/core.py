@@ -1,8 +1,10 @@
+import os
+
 import klayout.db as db
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("core")
+top = layout.create_cell(os.path.splitext(os.path.basename(output))[0])
 
 layers = {name: layout.layer(num, dt) for name, (num, dt) in {
     "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -52,8 +54,8 @@ def label(layer, x, y, text):
     top.shapes(layers[layer + ".text"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-# PLAN (um). Capacitor array below, y <= 0.6; four cell bands above it; the tail array on top,
-# with the well filter at its right end and the well MIM over its left end.
+# PLAN (um). Capacitor array below, y <= 0.6, drawn from the unit map; four cell bands above it; the
+# tail array on top, with the well filter at its right end and the well MIM over its left end.
 PITCH_C = 29.2                      # 24.2 um units, 5 um apart (room for a TopMetal1 wire between plates)
 BANDS = [("G3", "vref", "n1", "n2"), ("GQ", "vref", "n1", "n1"),
          ("G2", "n2", "vref", "n1"), ("G1", "vref", "vin", "n1")]   # bottom to top: cell, inp, inn, out
@@ -67,28 +69,100 @@ QUIET_WELL = ("G1", "G2")           # pairs on the filtered well; the others sit
 Y_TAIL = 101.0
 MX, PITCH_M = -0.68, 11.2           # mirror row: left dummy and slot pitch
 
-# CAPACITOR ARRAY: C1's four units in the centre, C2's twelve around them
-for r in range(4):
+# CAPACITOR ARRAY
+# The map gives the rows top first, one character a unit: 1 on n1, 2 on n2, d for a dummy on vss.
+NET_OF = {"1": "n1", "2": "n2", "d": "vss"}
+grid = units.split("/")
+if len(grid[0]) != 4 or any(len(row) != 4 for row in grid) or set("".join(grid)) - set(NET_OF):
+    raise ValueError(f"unit map {units}: rows of four units, each 1, 2 or d")
+ROWS = len(grid)
+for r in range(ROWS):
     for c in range(4):
         place("cmim", c * PITCH_C, -r * PITCH_C - 24.2, w="24.2u", l="24.2u")
-rect("Metal5", -3.0, -3 * PITCH_C - 24.8, 3 * PITCH_C + 24.8, 0.6)       # bottom plates, one vss sheet
-for r, c, dr, dc in [(1, 1, 0, 1), (2, 1, 0, 1), (1, 1, 1, 0), (1, 2, 1, 0),                # C1 plates
-                     (0, 0, 0, 1), (0, 1, 0, 1), (0, 0, 1, 0), (1, 0, 1, 0), (2, 0, 1, 0),  # C2 ring
-                     (3, 0, 0, 1), (3, 1, 0, 1), (3, 2, 0, 1), (2, 3, 1, 0), (1, 3, 1, 0), (0, 3, 1, 0)]:
+rect("Metal5", -3.0, -(ROWS - 1) * PITCH_C - 24.8, 3 * PITCH_C + 24.8, 0.6)   # bottom plates, one vss sheet
+
+
+def gap(a, b):
+    """TopMetal1 link between neighbouring units a and b, and the middle of the gap it crosses."""
+    (r, c), (_, c2) = sorted((a, b))
     xm, ym = c * PITCH_C + 12.1, -r * PITCH_C - 12.1
-    if dc:
-        rect("TopMetal1", c * PITCH_C + 23.9, ym - 2, (c + 1) * PITCH_C + 0.3, ym + 2)
-    else:
-        rect("TopMetal1", xm - 2, -(r + 1) * PITCH_C - 0.3, xm + 2, -(r + 1) * PITCH_C + 5.3)
-# n1 leaves C1 between the columns 2 and 3 and turns right above the array
-y1 = -PITCH_C - 12.1
-rect("TopMetal1", 2 * PITCH_C + 23.5, y1 - 0.82, 85.92, y1 + 0.82)
-rect("TopMetal1", 84.28, y1 - 0.82, 85.92, 3.32)
-rect("TopMetal1", 84.28, 1.68, X_COL["n1"], 3.32)
+    if c2 > c:
+        return (c * PITCH_C + 23.9, ym - 2, (c + 1) * PITCH_C + 0.3, ym + 2), (c * PITCH_C + 26.7, ym)
+    return (xm - 2, -(r + 1) * PITCH_C - 0.3, xm + 2, -(r + 1) * PITCH_C + 5.3), (xm, -(r + 1) * PITCH_C + 2.5)
+
+
+def neighbours(unit):
+    r, c = unit
+    return [(r + dr, c + dc) for dr, dc in ((0, -1), (0, 1), (-1, 0), (1, 0)) if 0 <= r + dr < ROWS and 0 <= c + dc < 4]
+
+
+def symbol(unit):
+    return grid[unit[0]][unit[1]]
+
+
+# n1 leaves its top unit in the third column up the gap beside it, n2 the fourth column nearest that row
+exit_row = next((r for r in range(ROWS) if grid[r][2] == "1"), None)
+n2_rows = [r for r in range(ROWS) if grid[r][3] == "2"]
+if exit_row is None or not n2_rows:
+    raise ValueError(f"unit map {units}: n1 needs a unit in the third column and n2 one in the fourth")
+n2_row = min(n2_rows, key=lambda r: (abs(r - exit_row), r))
+exit_path = {frozenset(((r, 2), (r, 3))) for r in range(exit_row + 1)}
+
+# plate links between neighbours of one net, except across n1's exit
+places = [(r, c) for r in range(ROWS) for c in range(4)]
+links = []
+for unit in places:
+    for other in neighbours(unit):
+        pair = frozenset((unit, other))
+        if other > unit and symbol(other) == symbol(unit) and (pair not in exit_path or symbol(unit) == "1"):
+            links.append(pair)
+            rect("TopMetal1", *gap(*pair)[0])
+
+# every net's units in one piece
+groups = []
+for start in places:
+    if any(start in group for group in groups):
+        continue
+    group, frontier = {start}, [start]
+    while frontier:
+        unit = frontier.pop()
+        for pair in links:
+            if unit in pair and not pair <= group:
+                group |= pair
+                frontier.append(next(iter(pair - {unit})))
+    groups.append(group)
+for net_symbol in "12":
+    pieces = [group for group in groups if symbol(min(group)) == net_symbol]
+    if len(pieces) > 1:
+        raise ValueError(f"unit map {units}: the {NET_OF[net_symbol]} units fall apart into {len(pieces)} pieces")
+
+# DUMMIES
+# Each piece ties its top plates to the vss sheet with one TopVia1 in a gap, inside a link of its own
+# if it has one, or else at the end of a half link into a gap beside it.
+for group in [group for group in groups if symbol(min(group)) == "d"]:
+    inner = [pair for pair in links if pair <= group]
+    beside = [frozenset((unit, other)) for unit in sorted(group) for other in neighbours(unit) if other not in group]
+    pair = (inner or [pair for pair in beside if pair not in exit_path])[0]
+    box, (x, y) = gap(*pair)
+    if not pair <= group:
+        dummy_first = min(pair) in group                                    # left of or above the gap
+        if len({unit[0] for unit in pair}) == 1:
+            box = (box[0], box[1], x, box[3]) if dummy_first else (x, box[1], box[2], box[3])
+        else:
+            box = (box[0], y, box[2], box[3]) if dummy_first else (box[0], box[1], box[2], y)
+        rect("TopMetal1", *box)
+    via(x, y, "Metal5", "TopMetal1")
+
+# n1 turns right above the array, n2 runs straight out to its column
+y_n1 = -exit_row * PITCH_C - 12.1
+y_n2 = -n2_row * PITCH_C - 12.1
+x_gap = 2 * PITCH_C + 26.7
+rect("TopMetal1", 2 * PITCH_C + 23.5, y_n1 - 0.82, x_gap + 0.82, y_n1 + 0.82)
+rect("TopMetal1", x_gap - 0.82, y_n1 - 0.82, x_gap + 0.82, 3.32)
+rect("TopMetal1", x_gap - 0.82, 1.68, X_COL["n1"], 3.32)
 via(X_COL["n1"], 2.5, "Metal3", "TopMetal1")
-# n2 leaves the unit (1, 3) to the right
-rect("TopMetal1", 3 * PITCH_C + 23.5, y1 - 0.82, X_COL["n2"], y1 + 0.82)
-via(X_COL["n2"], y1, "Metal3", "TopMetal1")
+rect("TopMetal1", 3 * PITCH_C + 23.5, y_n2 - 0.82, X_COL["n2"], y_n2 + 0.82)
+via(X_COL["n2"], y_n2, "Metal3", "TopMetal1")
 # vss: bottom plate sheet up to the vss column
 via(X_COL["vss"], -3.0, "Metal3", "Metal5")
 
@@ -352,7 +426,7 @@ col_top["vss"] = (lo, max(hi, YM + 0.6))
 
 # COLUMNS (Metal3)
 col_top["n1"] = (2.5, col_top["n1"][1])
-col_top["n2"] = (y1, col_top["n2"][1])
+col_top["n2"] = (y_n2, col_top["n2"][1])
 col_top["vss"] = (-3.0, col_top["vss"][1])
 for net, (lo, hi) in col_top.items():
     vwire("Metal3", X_COL[net], lo - 0.25, hi + 0.25, 0.5)

@@ -114,6 +114,20 @@ layout/core.py draws the flat cell `core` with the kit's PCells, 132.32 um by 22
 
 n1 and n2 leave the array away from vin; the extraction still finds 3.0 fF from vin to n1, which with a gm near 8 uS puts a feedforward zero near 400 MHz, far above the band. `signoff run signoff/core.toml` finds no DRC violation, matches 77 devices and 8 ports in LVS and extracts 958.2 fF of wiring. layout/rules.py, our own measure of LU.b and the spacing beside wide lines, runs on the drawn GDS in `make test`. `make layout` writes the GDS to build/; it is never committed.
 
+### The section cores
+
+![Section A](doc/section_a_layout.png) ![Section B](doc/section_b_layout.png)
+
+The same script draws the two section cores of rasbiq4, `section_a` and `section_b`, and only their capacitor arrays differ from the core's. Each build rule in the Makefile gives its unit map, rows from the top with 1 for a C1 unit, 2 for C2 and d for a dummy, and the cell takes the name of the output file. Neighbouring units of one net are joined by TopMetal1 links through the gaps, n1 leaves from its top unit in the third column up the gap beside it, and n2 leaves the fourth column to the right. A link that n1's exit would cross is left out, and the script refuses a map whose C1 or C2 units do not hang together. Each group of dummies has its top plates tied down to the vss sheet, so LVS drops them.
+
+| cell | map | size | LVS | wiring |
+|---|---|---|---|---|
+| core | 2222/2112/2112/2222 | 132.32 um by 220.6 um (29,190 um2) | 77 devices | 958.2 fF |
+| section_a | 2222/2d12/2112/2dd2/2222 | 132.32 um by 249.8 um (33,054 um2) | 78 devices | 968.1 fF |
+| section_b | dd12/1112/1112/2222 | 132.32 um by 220.6 um (29,190 um2) | 75 devices | 937.2 fF |
+
+Section A holds C2's fourteen units in the outer ring of five rows and C1's three as an L beside the centre, with three dummies. In section B, C1 takes the middle two rows but for their last unit and one more in the top row, and C2 the fourth column and the bottom row. Of all four-by-four maps with seven units of each net joined, none puts the two centroids nearer the centre by the sum of their squared distances. signoff/core.toml signs off all three cores, and the core bench picks one with its parameter core_cell.
+
 ## The drawn bias
 
 ![The drawn bias](doc/bias_layout.png)
@@ -178,7 +192,7 @@ make test       # the project's own tests, as .ci/run calls them
 | cells/ | one hand-written SPICE subcircuit a file: bias, transconductor, core, buffer and the top rasbiq; wire_loads, the estimated top-level wiring that the benches add |
 | benches/ | the plain ngspice decks (cell, trim, dc, loop, function, noise, psrr, range, powerdown, pd_toggle, and core, bias and buffer for each drawn block alone), their shared harness, ADC load and trim search (trim_search.ctl, included by the decks that search for the code themselves), and measure.py, which turns each deck's tables into figures; model.py, the model's command bench; the decks of the datasheet and the records |
 | model/ | rasbiq.sv, the real-number model; testbench.sv, its self-checking testbench; response.sv, which prints the model's -3 dB point; records.sv, the long records |
-| layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks, and rules.py, our own measure of LU.b and the wide-line spacing |
+| layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks (core.py also draws the two section cores from their unit maps), and rules.py, our own measure of LU.b and the wide-line spacing |
 | signoff/ | rasbiq.toml, core.toml, bias.toml and buffer.toml, the locked limits and the pending list |
 | crossings/, datasheet/, records/ | configurations that include rasbiq.toml for runs outside CI: the crossings, the datasheet's runs and the transistor records |
 | scripts/ | check_devices.py (every sg13_hv device inside the model's fitted range), datasheet.py and records.py (the figures of those runs), and the plot scripts |
