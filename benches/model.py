@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -17,13 +18,71 @@ CELL_PORTS = {"n1": "inn", "n2": "held", "vref": "vref", "vbt": "vbt", "vdd": "c
 CELL_NETS = {"tail3": "tail"}     # the cell's own net that the core names, its tail, which is also its well
 
 
+# VARIANTS
+# Each section is its subcircuit, the suffix of its keys and figures, and its n1 and n2 in the
+# whole IP; load is what the one-cell run puts on vbt in place of the sections.
+Section = namedtuple("Section", "subckt suffix n1 n2")
+Variant = namedtuple("Variant", "top sections wires load")
+
+VARIANTS = {
+    1: Variant("rasbiq", [Section("core", "", "xdut.xcore.n1", "xdut.n2")], [],
+               ["Xcore vdd 0 vref vref vbt n2 pd pdb core"]),
+    2: Variant("rasbiq4",
+               [Section("section_a", "_a", "xdut.xsection_a.n1", "xdut.n2a"),
+                Section("section_b", "_b", "xdut.xsection_b.n1", "xdut.n2")],
+               ["Xsection_wire 0 xdut.n2a section_wire"],
+               ["Xsection_a vdd 0 vref vref vbt n2a pd pdb section_a",
+                "Xsection_b vdd 0 n2a vref vbt n2 pd pdb section_b"]),
+}
+
+
+def include_paths(text, folder):
+    paths = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if match:
+            paths.append(os.path.join(folder, match.group(1)))
+    return paths
+
+
+def header_sections(header_path):
+    """The sections parameter that the header, or a file it includes, sets for the decks."""
+    if not os.path.isfile(header_path):
+        raise MeasureError(f"missing header {header_path}")
+    text = open(header_path).read()
+    texts = [text] + [open(path).read() for path in include_paths(text, os.path.dirname(header_path))
+                      if os.path.isfile(path)]
+    found = []
+    for part in texts:
+        for line in part.splitlines():
+            if re.match(r"\s*\.param\b", line, re.IGNORECASE):
+                found += re.findall(r"\bsections\s*=\s*(\S+)", line, re.IGNORECASE)
+    if not found:
+        raise MeasureError(f"{header_path} sets no sections parameter, so the top is unknown")
+    if len(set(found)) != 1:
+        raise MeasureError(f"{header_path} sets sections to {', '.join(found)}")
+    if found[0] not in ("1", "2"):
+        raise MeasureError(f"{header_path} sets sections = {found[0]}, and only 1 (rasbiq) or 2 (rasbiq4) have a top")
+    return int(found[0])
+
+
 # DECKS
 
-def deck_head(title, header, netlist, extra=()):
-    includes = [header, netlist, os.path.join(ROOT, "cells/rasbiq.spice"),
+def deck_head(title, header, netlist, variant, extra=()):
+    includes = [header, netlist, os.path.join(ROOT, f"cells/{variant.top}.spice"),
                 os.path.join(ROOT, "cells/wire_loads.spice"), *extra,
                 os.path.join(ROOT, "benches/harness.spice")]
     return title + "\n" + "".join(f'.include "{path}"\n' for path in includes)
+
+
+def device_under_test(variant):
+    lines = [f"Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout {variant.top}", *variant.wires,
+             "Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads"]
+    return "".join(f"{line}\n" for line in lines)
+
+
+def held_nodes(variant):
+    return [node for section in variant.sections for node in (section.n1, section.n2)]
 
 
 CONTROL_HEAD = """.control
@@ -34,68 +93,79 @@ set wr_vecnames
 """
 
 
-def whole_deck(header, netlist):
-    loop = "".join(f"""alterparam code = {code}
-reset
-op
-wrdata whole_op_{code} v(vout) v(vin) v(xdut.n2) v(xdut.xcore.n1)
-ac dec 100 1k 10meg
-wrdata whole_ac_{code} v(vout) v(vsig)
-destroy all
-""" for code in range(16))
-    return (deck_head("Model bench, whole IP at every code", header, netlist, [os.path.join(ROOT, "benches/adc.spice")])
+def whole_deck(header, netlist, variant):
+    # The trim search leaves the response of every code it tried in trim_ac_CODE and the picked
+    # code in best_code, which is then run again on the bench's finer sweep.
+    nodes = " ".join(f"v({node})" for node in held_nodes(variant))
+    return (deck_head("Model bench, whole IP at the code the trim picks", header, netlist, variant,
+                      [os.path.join(ROOT, "benches/adc.spice")])
             + "Vsig vsig 0 dc 1.65 ac 1\nRvin vsig vin 10k\n"
-            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
-            + "Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads\n"
-            + CONTROL_HEAD + loop + ".endc\n.end\n")
-
-
-def nodes_deck(header, netlist, code, v1, v2):
-    # n1 and n2 are held at their own operating points, so the source at one node
-    # measures its total capacitance and the cell that it drives into the other.
-    return (deck_head("Model bench, node capacitance with n1 and n2 held", header, netlist, [os.path.join(ROOT, "benches/adc.spice")])
-            + f".param code={code}\n"
-            + "Vsig vsig 0 dc 1.65 ac 0\nRvin vsig vin 10k\n"
-            + "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n"
-            + "Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads\n"
-            + f"Vnode1 xdut.xcore.n1 0 dc {v1:.10e} ac 1\n"
-            + f"Vnode2 xdut.n2 0 dc {v2:.10e} ac 0\n"
+            + device_under_test(variant)
             + CONTROL_HEAD
-            + "ac dec 100 10k 2meg\nwrdata nodes_n1 i(vnode1) i(vnode2)\n"
-            + "alter vnode1 acmag=0\nalter vnode2 acmag=1\n"
-            + "ac dec 100 10k 2meg\nwrdata nodes_n2 i(vnode1) i(vnode2)\n"
+            + f"* TRIM SEARCH\n.include {os.path.join(ROOT, 'benches/trim_search.ctl')}\n"
+            + "* PICKED CODE\nalterparam code = $best_code\nreset\nop\n"
+            + f"wrdata whole_op_$best_code v(vout) v(vin) {nodes}\n"
+            + "ac dec 100 1k 10meg\nwrdata whole_ac_$best_code v(vout) v(vsig)\n"
             + ".endc\n.end\n")
 
 
-def cell_deck(header, netlist, code, wiring):
+def nodes_deck(header, netlist, variant, code, voltages):
+    # Every n1 and n2 is held at its own operating point, so the source at one node measures
+    # its total capacitance and the cell that it drives into the next.
+    sources = "".join(f"Vnode{index} {node} 0 dc {voltages[node]:.10e} ac {1 if index == 0 else 0}\n"
+                      for index, node in enumerate(held_nodes(variant)))
+    runs = ""
+    for index in range(len(held_nodes(variant))):
+        if index > 0:
+            runs += f"alter vnode{index - 1} acmag=0\nalter vnode{index} acmag=1\n"
+        currents = " ".join(f"i(vnode{other})" for other in range(len(held_nodes(variant))))
+        runs += f"ac dec 100 10k 2meg\nwrdata nodes_{index} {currents}\n"
+    return (deck_head("Model bench, node capacitance with every n1 and n2 held", header, netlist, variant,
+                      [os.path.join(ROOT, "benches/adc.spice")])
+            + f".param code={code}\n"
+            + "Vsig vsig 0 dc 1.65 ac 0\nRvin vsig vin 10k\n"
+            + device_under_test(variant)
+            + sources
+            + CONTROL_HEAD + runs + ".endc\n.end\n")
+
+
+def cell_deck(header, netlist, variant, code, wiring, name="cell"):
     # The cell is driven at inn with inp at vref, as G3 is in the loop.
-    return (deck_head("Model bench, one transconductor on its drawn wiring", header, netlist,
+    return (deck_head("Model bench, one transconductor on its drawn wiring", header, netlist, variant,
                       [os.path.join(ROOT, "cells/transconductor.spice")])
             + f".param code={code}\n"
             + "Xbias vdd 0 iref trim0 trim1 trim2 trim3 pd vbt vbb pdb bias\n"
-            + "Xcore vdd 0 vref vref vbt n2 pd pdb core\n"
+            + "".join(f"{line}\n" for line in variant.load)
             + "Vcell vdd cell_vdd 0\n"
             + "Xcell cell_vdd 0 vref inn held vbt tail tail transconductor\n"
             + "Vinput inn vref dc 0 ac 1\n"
             + f"Vhold held 0 dc {HOLD_V} ac 0\n"
             + "".join(f"{line}\n" for line in wiring)
             + CONTROL_HEAD
-            + "op\nwrdata cell_op i(vhold) i(vcell)\n"
-            + "ac dec 100 10k 2meg\nwrdata cell_gm i(vhold)\n"
+            + f"op\nwrdata {name}_op i(vhold) i(vcell)\n"
+            + f"ac dec 100 10k 2meg\nwrdata {name}_gm i(vhold)\n"
             + "alter vinput acmag=0\nalter vhold acmag=1\n"
-            + "ac lin 1 1 1\nwrdata cell_go i(vhold)\n"
-            + "dc vinput -0.15 0.15 0.001\nwrdata cell_dc i(vhold)\n"
+            + f"ac lin 1 1 1\nwrdata {name}_go i(vhold)\n"
+            + f"dc vinput -0.15 0.15 0.001\nwrdata {name}_dc i(vhold)\n"
             + ".endc\n.end\n")
 
 
-def cell_wiring(netlist_path, prefix=CELL, own=CELL_NETS):
-    """The drawn wiring capacitors on one cell's own nets, renamed onto the one-cell run."""
+def cell_wiring(netlist_path, subckt="core", prefix=CELL, own=CELL_NETS):
+    """The drawn wiring capacitors on one cell's own nets inside one subcircuit, renamed onto the one-cell run."""
     if not os.path.isfile(netlist_path):
         raise MeasureError(f"missing netlist {netlist_path}")
     wiring = []
+    inside = found = False
     for line in open(netlist_path):
         fields = line.split()
-        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+        if fields[:1] and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == subckt
+            found = found or inside
+            continue
+        if fields[:1] and fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or len(fields) < 4 or not fields[0].upper().startswith("C"):
             continue
         nets = fields[1:3]
         if not any(net.startswith(prefix) or net in own for net in nets):
@@ -105,6 +175,8 @@ def cell_wiring(netlist_path, prefix=CELL, own=CELL_NETS):
         if renamed[0] == renamed[1]:
             continue
         wiring.append(f"Cwire{len(wiring)} {renamed[0]} {renamed[1]} {fields[3]}")
+    if not found:
+        raise MeasureError(f"{netlist_path} defines no subcircuit {subckt}")
     return wiring
 
 
@@ -182,7 +254,7 @@ def parameter_text(values, corner):
 
 def read_model_output(text):
     figures = {}
-    for name in ("f3db_hz", "gain100k_db"):
+    for name in ("f3db_hz", "gain100k_db", "gain150k_db"):
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise MeasureError(f"the model printed {len(found)} lines of {name}")
@@ -209,6 +281,43 @@ def first(path, name):
     return complex(column(read_table(path), name, path)[0])
 
 
+def transfer(path):
+    table = read_table(path)
+    return table["scale"], column(table, "v(vout)", path) / column(table, "v(vsig)", path)
+
+
+def picked_code(folder):
+    """The code nearest 200 kHz among those the search tried, which the deck must have run again."""
+    corners = {}
+    for name in os.listdir(folder):
+        match = re.fullmatch(r"trim_ac_(\d+)", name)
+        if match:
+            corners[int(match.group(1))] = corner_frequency(*transfer(os.path.join(folder, name)))
+    code = nearest_code(corners)
+    rerun = sorted(int(name.split("_")[-1]) for name in os.listdir(folder) if re.fullmatch(r"whole_ac_\d+", name))
+    if rerun != [code]:
+        raise MeasureError(f"the search tried codes {sorted(corners)} and picks {code}, but the deck reran {rerun}")
+    return code
+
+
+def cell_parameters(folder, name):
+    """gm, its mirror pole, go, vk and vl of the one-cell run named name."""
+    path = os.path.join(folder, f"{name}_gm")
+    table = read_table(path)
+    gm, pole = pole_zero_fit(table["scale"], -column(table, "i(vhold)", path))
+    gm_dc = -first(path, "i(vhold)").real
+    go = -first(os.path.join(folder, f"{name}_go"), "i(vhold)").real
+    residual = first(os.path.join(folder, f"{name}_op"), "i(vhold)").real
+    if go <= 0 or gm_dc <= 0:
+        raise MeasureError(f"gm {gm_dc:g} S and go {go:g} S must be positive")
+    vk = HOLD_V + residual / go
+    path = os.path.join(folder, f"{name}_dc")
+    table = read_table(path)
+    # Drive at inn, so the differential input is minus the swept source.
+    vl = compression_voltage(-table["scale"][::-1], column(table, "i(vhold)", path)[::-1].real, gm_dc)
+    return {"gm": gm, "gm_dc": gm_dc, "pole": pole, "go": go, "vk": vk, "vl": vl}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -216,79 +325,82 @@ def main():
     if not (folder and header and netlist):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     corner = f"{os.environ.get('SIGNOFF_CORNER', '?')}, {os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"
+    variant = VARIANTS[header_sections(header)]
 
-    # WHOLE IP AT EVERY CODE
-    run_deck(folder, "whole", whole_deck(header, netlist))
-    corners, operating = {}, {}
-    for code in range(16):
-        path = os.path.join(folder, f"whole_ac_{code}")
-        table = read_table(path)
-        corners[code] = corner_frequency(table["scale"], column(table, "v(vout)", path) / column(table, "v(vsig)", path))
-        operating[code] = os.path.join(folder, f"whole_op_{code}")
-    code = nearest_code(corners)
-    path = os.path.join(folder, f"whole_ac_{code}")
-    table = read_table(path)
-    whole_gain100k = relative_gain_db(table["scale"], column(table, "v(vout)", path) / column(table, "v(vsig)", path), 100e3)
-    v1 = first(operating[code], "v(xdut.xcore.n1)").real
-    v2 = first(operating[code], "v(xdut.n2)").real
-    vos_buffer = first(operating[code], "v(vout)").real - v2
+    # WHOLE IP AT THE PICKED CODE
+    run_deck(folder, "whole", whole_deck(header, netlist, variant))
+    code = picked_code(folder)
+    frequency, response = transfer(os.path.join(folder, f"whole_ac_{code}"))
+    transistor_f3db = corner_frequency(frequency, response)
+    operating = os.path.join(folder, f"whole_op_{code}")
+    voltages = {node: first(operating, f"v({node})").real for node in held_nodes(variant)}
+    vos_buffer = first(operating, "v(vout)").real - voltages[variant.sections[-1].n2]
 
     # LOADED NODES
-    run_deck(folder, "nodes", nodes_deck(header, netlist, code, v1, v2))
-    path = os.path.join(folder, "nodes_n1")
-    table = read_table(path)
-    frequency = table["scale"]
-    # With n2 held, n1 sees its capacitance and GQ, and G3 drives the held n2; GQ equals G3.
-    g3 = -column(table, "i(vnode2)", path)
-    c1 = node_capacitance(frequency, -column(table, "i(vnode1)", path) - g3)
-    path = os.path.join(folder, "nodes_n2")
-    table = read_table(path)
-    c2 = node_capacitance(table["scale"], -column(table, "i(vnode2)", path))
+    run_deck(folder, "nodes", nodes_deck(header, netlist, variant, code, voltages))
+    capacitances = []
+    for index in range(len(variant.sections)):
+        # With n2 held, n1 sees its capacitance and GQ, and G3 drives the held n2; GQ equals G3.
+        path = os.path.join(folder, f"nodes_{2 * index}")
+        table = read_table(path)
+        g3 = -column(table, f"i(vnode{2 * index + 1})", path)
+        c1 = node_capacitance(table["scale"], -column(table, f"i(vnode{2 * index})", path) - g3)
+        path = os.path.join(folder, f"nodes_{2 * index + 1}")
+        table = read_table(path)
+        c2 = node_capacitance(table["scale"], -column(table, f"i(vnode{2 * index + 1})", path))
+        capacitances.append((c1, c2))
 
-    # ONE CELL
-    wiring = cell_wiring(netlist)
-    run_deck(folder, "cell", cell_deck(header, netlist, code, wiring))
-    path = os.path.join(folder, "cell_gm")
-    table = read_table(path)
-    gm, pole = pole_zero_fit(table["scale"], -column(table, "i(vhold)", path))
-    gm_dc = -first(path, "i(vhold)").real
-    go = -first(os.path.join(folder, "cell_go"), "i(vhold)").real
-    residual = first(os.path.join(folder, "cell_op"), "i(vhold)").real
-    if go <= 0 or gm_dc <= 0:
-        raise MeasureError(f"gm {gm_dc:g} S and go {go:g} S must be positive")
-    vk = HOLD_V + residual / go
-    path = os.path.join(folder, "cell_dc")
-    table = read_table(path)
-    # Drive at inn, so the differential input is minus the swept source.
-    vl = compression_voltage(-table["scale"][::-1], column(table, "i(vhold)", path)[::-1].real, gm_dc)
+    # ONE CELL OF EACH SECTION
+    # A section whose G3 has the same drawn wiring as one already run takes its parameters.
+    cells, wirings, runs = [], [], {}
+    for section in variant.sections:
+        wiring = cell_wiring(netlist, section.subckt)
+        key = tuple(wiring)
+        if key not in runs:
+            name = f"cell{section.suffix}"
+            run_deck(folder, name, cell_deck(header, netlist, variant, code, wiring, name))
+            runs[key] = cell_parameters(folder, name)
+        cells.append(runs[key])
+        wirings.append(wiring)
 
     # MODEL
-    values = {"code": code, "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")), "iref": 1e-6,
-              "gm": gm, "vl": vl, "go": go, "vk": vk, "pole_hz": pole, "c1": c1, "c2": c2,
-              "vos_g1": 0.0, "vos_g2": 0.0, "vos_gq": 0.0, "vos_g3": 0.0, "vos_buffer": vos_buffer}
+    values = {"code": code, "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")), "iref": 1e-6}
+    for section, cell, (c1, c2) in zip(variant.sections, cells, capacitances):
+        tail = section.suffix
+        values.update({f"gm{tail}": cell["gm"], f"vl{tail}": cell["vl"], f"go{tail}": cell["go"], f"vk{tail}": cell["vk"],
+                       f"pole_hz{tail}": cell["pole"], f"c1{tail}": c1, f"c2{tail}": c2,
+                       f"vos_g1{tail}": 0.0, f"vos_g2{tail}": 0.0, f"vos_gq{tail}": 0.0, f"vos_g3{tail}": 0.0})
+    values["vos_buffer"] = vos_buffer
     parameters = os.path.join(folder, "parameters.txt")
     with open(parameters, "w") as handle:
         handle.write(parameter_text(values, corner))
     model = run_model(parameters)
 
-    return {
-        "f3db_err_pct": (model["f3db_hz"] / corners[code] - 1) * 100,
+    figures = {
+        "f3db_err_pct": (model["f3db_hz"] / transistor_f3db - 1) * 100,
         "gain100k_db": model["gain100k_db"],
+        "gain150k_db": model["gain150k_db"],
         "f3db_khz": model["f3db_hz"] / 1e3,
-        "transistor_f3db_khz": corners[code] / 1e3,
-        "transistor_gain100k_db": whole_gain100k,
+        "transistor_f3db_khz": transistor_f3db / 1e3,
+        "transistor_gain100k_db": relative_gain_db(frequency, response, 100e3),
+        "transistor_gain150k_db": relative_gain_db(frequency, response, 150e3),
         "code": code,
-        "gm_us": gm * 1e6,
-        "gm_dc_us": gm_dc * 1e6,
-        "pole_khz": pole / 1e3,
-        "go_ns": go * 1e9,
-        "vk_error_mv": (vk - HOLD_V) * 1e3,
-        "vl_mv": vl * 1e3,
-        "c1_pf": c1 * 1e12,
-        "c2_pf": c2 * 1e12,
-        "cell_wiring_ff": wiring_farads(wiring) * 1e15,
-        "vos_buffer_mv": vos_buffer * 1e3,
     }
+    for section, cell, (c1, c2), wiring in zip(variant.sections, cells, capacitances, wirings):
+        tail = section.suffix
+        figures.update({
+            f"gm{tail}_us": cell["gm"] * 1e6,
+            f"gm_dc{tail}_us": cell["gm_dc"] * 1e6,
+            f"pole{tail}_khz": cell["pole"] / 1e3,
+            f"go{tail}_ns": cell["go"] * 1e9,
+            f"vk_error{tail}_mv": (cell["vk"] - HOLD_V) * 1e3,
+            f"vl{tail}_mv": cell["vl"] * 1e3,
+            f"c1{tail}_pf": c1 * 1e12,
+            f"c2{tail}_pf": c2 * 1e12,
+            f"cell_wiring{tail}_ff": wiring_farads(wiring) * 1e15,
+        })
+    figures["vos_buffer_mv"] = vos_buffer * 1e3
+    return figures
 
 
 if __name__ == "__main__":

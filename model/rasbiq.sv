@@ -14,43 +14,96 @@ module rasbiq #(
 );
 
   localparam real PI = 3.141592653589793;
-  localparam int KEYS = 15;
+  localparam int SECTIONS = 2;           // at most
+  localparam int SHARED_KEYS = 4;
+  localparam int SECTION_KEYS = 11;
+  localparam int KEYS = SHARED_KEYS + 3 * SECTION_KEYS;
 
   // PARAMETER SET
-  // Read at time 0 from the file named by the plusarg +parameters=PATH.
+  // Read at time 0 from the file named by the plusarg +parameters=PATH. A set of one section
+  // gives the section keys bare (gm, c1, ...), a set of two gives each with _a for the section
+  // on vin and _b for the one on the buffer.
   string parameter_file;
   bit    loaded = 0;
+  int    sections;
   int    set_code;
-  real   set_vdd, set_iref;
-  real   gm, vl, go, vk, pole_hz, c1, c2;
-  real   vos_g1, vos_g2, vos_gq, vos_g3, vos_buffer;
+  real   set_vdd, set_iref, vos_buffer;
+  real   gm [SECTIONS];
+  real   vl [SECTIONS];
+  real   go [SECTIONS];
+  real   vk [SECTIONS];
+  real   pole_hz [SECTIONS];
+  real   c1 [SECTIONS];
+  real   c2 [SECTIONS];
+  real   vos_g1 [SECTIONS];
+  real   vos_g2 [SECTIONS];
+  real   vos_gq [SECTIONS];
+  real   vos_g3 [SECTIONS];
 
   // STATE
   bit  started = 0;
-  real v1, v2;                           // nodes n1 and n2
-  real x1, x2, xq, x3;                   // mirror states of G1, G2, GQ and G3
-  real decay, ramp;                      // mirror update over one step
+  real v1 [SECTIONS];                    // nodes n1 and n2 of each section
+  real v2 [SECTIONS];
+  real x1 [SECTIONS];                    // mirror states of G1, G2, GQ and G3
+  real x2 [SECTIONS];
+  real xq [SECTIONS];
+  real x3 [SECTIONS];
+  real decay [SECTIONS];                 // mirror update over one step
+  real ramp [SECTIONS];
+  real output_node;                      // n2 of the last section
 
   // FILE FORMAT
-  function automatic string key_name(input int index);
+  // Shared keys first, then the section keys bare, with _a and with _b.
+  function automatic string shared_key(input int index);
     case (index)
-      0:  return "code";
-      1:  return "vdd";
-      2:  return "iref";
-      3:  return "gm";
-      4:  return "vl";
-      5:  return "go";
-      6:  return "vk";
-      7:  return "pole_hz";
-      8:  return "c1";
-      9:  return "c2";
-      10: return "vos_g1";
-      11: return "vos_g2";
-      12: return "vos_gq";
-      13: return "vos_g3";
-      14: return "vos_buffer";
+      0: return "code";
+      1: return "vdd";
+      2: return "iref";
+      3: return "vos_buffer";
       default: return "";
     endcase
+  endfunction
+
+  function automatic string section_key(input int index);
+    case (index)
+      0:  return "gm";
+      1:  return "vl";
+      2:  return "go";
+      3:  return "vk";
+      4:  return "pole_hz";
+      5:  return "c1";
+      6:  return "c2";
+      7:  return "vos_g1";
+      8:  return "vos_g2";
+      9:  return "vos_gq";
+      10: return "vos_g3";
+      default: return "";
+    endcase
+  endfunction
+
+  // A key's form is -1 when shared, 0 for a bare section key, 1 for section a and 2 for section b.
+  function automatic int key_form(input int index);
+    return index < SHARED_KEYS ? -1 : (index - SHARED_KEYS) / SECTION_KEYS;
+  endfunction
+
+  function automatic string key_base(input int index);
+    if (index < SHARED_KEYS) return shared_key(index);
+    return section_key((index - SHARED_KEYS) % SECTION_KEYS);
+  endfunction
+
+  function automatic string suffix(input int form);
+    if (form == 1) return "_a";
+    if (form == 2) return "_b";
+    return "";
+  endfunction
+
+  function automatic string key_name(input int index);
+    return {key_base(index), suffix(key_form(index))};
+  endfunction
+
+  // Index of a section key for section s of the set that was read.
+  function automatic int section_index(input int s, input int key);
+    return SHARED_KEYS + (sections == 1 ? 0 : 1 + s) * SECTION_KEYS + key;
   endfunction
 
   function automatic int key_index(input string name);
@@ -119,8 +172,8 @@ module rasbiq #(
 
   // READING
   task automatic read_parameters();
-    int    file, status, number, split, index;
-    string line, name, text;
+    int    file, status, number, split, index, form, key;
+    string line, name, text, base;
     real   value;
     real   values [KEYS];
     int    lines [KEYS];
@@ -162,12 +215,13 @@ module rasbiq #(
         if (status != 1 || !finite(value))
           $fatal(1, "%0s line %0d: %0s is not finite", parameter_file, number, name);
 
-        if ((name == "gm" || name == "vl" || name == "pole_hz" || name == "c1" || name == "c2" || name == "vdd"
-             || name == "iref") && value <= 0)
+        base = key_base(index);
+        if ((base == "gm" || base == "vl" || base == "pole_hz" || base == "c1" || base == "c2" || base == "vdd"
+             || base == "iref") && value <= 0)
           $fatal(1, "%0s line %0d: %0s must be positive", parameter_file, number, name);
-        if (name == "go" && value < 0)
-          $fatal(1, "%0s line %0d: go must not be negative", parameter_file, number);
-        if (name == "code" && (value < 0 || value > 15 || value != $floor(value)))
+        if (base == "go" && value < 0)
+          $fatal(1, "%0s line %0d: %0s must not be negative", parameter_file, number, name);
+        if (base == "code" && (value < 0 || value > 15 || value != $floor(value)))
           $fatal(1, "%0s line %0d: code must be a whole number from 0 to 15", parameter_file, number);
         values[index] = value;
         lines[index] = number;
@@ -175,85 +229,120 @@ module rasbiq #(
     end
     $fclose(file);
 
-    for (index = 0; index < KEYS; index++)
-      if (lines[index] == 0)
+    // SECTIONS
+    // One key with _a or _b makes a set of two, and a bare section key has no place in it.
+    sections = 1;
+    for (index = SHARED_KEYS + SECTION_KEYS; index < KEYS; index++)
+      if (lines[index] != 0) sections = 2;
+    if (sections == 2)
+      for (key = 0; key < SECTION_KEYS; key++)
+        if (lines[SHARED_KEYS + key] != 0)
+          $fatal(1, "%0s line %0d: %0s names no section in a set of sections a and b", parameter_file,
+                 lines[SHARED_KEYS + key], section_key(key));
+
+    for (index = 0; index < KEYS; index++) begin
+      form = key_form(index);
+      if (lines[index] == 0 && (form < 0 || (sections == 1) == (form == 0)))
         $fatal(1, "%0s line %0d (end of file): key %0s is missing", parameter_file, number, key_name(index));
+    end
 
     set_code   = $rtoi(values[0]);
     set_vdd    = values[1];
     set_iref   = values[2];
-    gm         = values[3];
-    vl         = values[4];
-    go         = values[5];
-    vk         = values[6];
-    pole_hz    = values[7];
-    c1         = values[8];
-    c2         = values[9];
-    vos_g1     = values[10];
-    vos_g2     = values[11];
-    vos_gq     = values[12];
-    vos_g3     = values[13];
-    vos_buffer = values[14];
+    vos_buffer = values[3];
+    for (int s = 0; s < sections; s++) begin
+      gm[s]      = values[section_index(s, 0)];
+      vl[s]      = values[section_index(s, 1)];
+      go[s]      = values[section_index(s, 2)];
+      vk[s]      = values[section_index(s, 3)];
+      pole_hz[s] = values[section_index(s, 4)];
+      c1[s]      = values[section_index(s, 5)];
+      c2[s]      = values[section_index(s, 6)];
+      vos_g1[s]  = values[section_index(s, 7)];
+      vos_g2[s]  = values[section_index(s, 8)];
+      vos_gq[s]  = values[section_index(s, 9)];
+      vos_g3[s]  = values[section_index(s, 10)];
+    end
   endtask
 
   // CELLS
-  function automatic real transconductor(input real plus, input real minus, input real node, input real offset);
-    return gm * vl * $tanh((plus - minus + offset) / vl) + go * (vk - node);
+  function automatic real transconductor(input int s, input real plus, input real minus, input real node, input real offset);
+    return gm[s] * vl[s] * $tanh((plus - minus + offset) / vl[s]) + go[s] * (vk[s] - node);
   endfunction
 
-  task automatic currents(input real n1, input real n2, output real i1, output real i2, output real iq, output real i3);
-    i1 = transconductor(vref, vin, n1, vos_g1);
-    i2 = transconductor(n2, vref, n1, vos_g2);
-    iq = transconductor(vref, n1, n1, vos_gq);
-    i3 = transconductor(vref, n1, n2, vos_g3);
+  // The section's input is vin for the first section and the n2 before it for the second.
+  task automatic currents(input int s, input real drive, input real n1, input real n2,
+                          output real i1, output real i2, output real iq, output real i3);
+    i1 = transconductor(s, vref, drive, n1, vos_g1[s]);
+    i2 = transconductor(s, n2, vref, n1, vos_g2[s]);
+    iq = transconductor(s, vref, n1, n1, vos_gq[s]);
+    i3 = transconductor(s, vref, n1, n2, vos_g3[s]);
   endtask
 
   // The mirror's state follows the cell's current through its pole. The current is taken
   // as a ramp over the step, which keeps the update exact however far above the step rate
   // the pole lies.
-  function automatic real mirror(input real state, input real start, input real finish);
-    return state * decay + start * (1 - decay) + (finish - start) * ramp;
+  function automatic real mirror(input int s, input real state, input real start, input real finish);
+    return state * decay[s] + start * (1 - decay[s]) + (finish - start) * ramp[s];
   endfunction
 
   // STEP
-  // Heun's method on the nodes. Each cell delivers (ideal + mirror state) / 2 into its node.
+  // Heun's method on the nodes, one section after the other. Each cell delivers (ideal + mirror
+  // state) / 2 into its node. The second section's input is the first one's n2 at the start of
+  // the step for the predictor and its predicted n2 for the corrector.
   task automatic advance();
+    real drive, drive_end;               // section input at the start and at the predicted end
     real i1, i2, iq, i3;                 // ideal currents at the start of the step
     real e1, e2, eq, e3;                 // ideal currents at the predicted end
     real p1, p2;                         // predicted nodes
     real y1, y2, yq, y3;                 // mirror states at the end
 
-    currents(v1, v2, i1, i2, iq, i3);
-    p1 = v1 + TIME_STEP / c1 * (i1 + x1 + i2 + x2 + iq + xq) / 2;
-    p2 = v2 + TIME_STEP / c2 * (i3 + x3) / 2;
+    drive = vin;
+    drive_end = vin;
+    for (int s = 0; s < sections; s++) begin
+      currents(s, drive, v1[s], v2[s], i1, i2, iq, i3);
+      p1 = v1[s] + TIME_STEP / c1[s] * (i1 + x1[s] + i2 + x2[s] + iq + xq[s]) / 2;
+      p2 = v2[s] + TIME_STEP / c2[s] * (i3 + x3[s]) / 2;
 
-    currents(p1, p2, e1, e2, eq, e3);
-    y1 = mirror(x1, i1, e1);
-    y2 = mirror(x2, i2, e2);
-    yq = mirror(xq, iq, eq);
-    y3 = mirror(x3, i3, e3);
+      currents(s, drive_end, p1, p2, e1, e2, eq, e3);
+      y1 = mirror(s, x1[s], i1, e1);
+      y2 = mirror(s, x2[s], i2, e2);
+      yq = mirror(s, xq[s], iq, eq);
+      y3 = mirror(s, x3[s], i3, e3);
 
-    v1 = v1 + TIME_STEP / c1 * (i1 + x1 + e1 + y1 + i2 + x2 + e2 + y2 + iq + xq + eq + yq) / 4;
-    v2 = v2 + TIME_STEP / c2 * (i3 + x3 + e3 + y3) / 4;
-    x1 = y1;
-    x2 = y2;
-    xq = yq;
-    x3 = y3;
+      drive = v2[s];
+      drive_end = p2;
+      v1[s] = v1[s] + TIME_STEP / c1[s] * (i1 + x1[s] + e1 + y1 + i2 + x2[s] + e2 + y2 + iq + xq[s] + eq + yq) / 4;
+      v2[s] = v2[s] + TIME_STEP / c2[s] * (i3 + x3[s] + e3 + y3) / 4;
+      x1[s] = y1;
+      x2[s] = y2;
+      xq[s] = yq;
+      x3[s] = y3;
+    end
+    output_node = v2[sections - 1];
   endtask
 
   initial begin
+    real drive;
     read_parameters();
     // A pole far below the step rate takes the series, where 1 - decay loses its digits.
-    decay = $exp(-2 * PI * pole_hz * TIME_STEP);
-    ramp = 2 * PI * pole_hz * TIME_STEP;
-    ramp = ramp < 1e-3 ? ramp / 2 - ramp ** 2 / 6 : 1 - (1 - decay) / ramp;
+    for (int s = 0; s < sections; s++) begin
+      decay[s] = $exp(-2 * PI * pole_hz[s] * TIME_STEP);
+      ramp[s] = 2 * PI * pole_hz[s] * TIME_STEP;
+      ramp[s] = ramp[s] < 1e-3 ? ramp[s] / 2 - ramp[s] ** 2 / 6 : 1 - (1 - decay[s]) / ramp[s];
+    end
     loaded = 1;
 
     // The state starts at vref after a #0, so a bench must drive vref at time 0 without delay.
     #0;
-    v1 = vref;
-    v2 = vref;
-    currents(v1, v2, x1, x2, xq, x3);
+    drive = vin;
+    for (int s = 0; s < sections; s++) begin
+      v1[s] = vref;
+      v2[s] = vref;
+      currents(s, drive, v1[s], v2[s], x1[s], x2[s], xq[s], x3[s]);
+      drive = v2[s];
+    end
+    output_node = v2[sections - 1];
     started = 1;
     forever begin
       #(TIME_STEP * 1e9);
@@ -272,6 +361,6 @@ module rasbiq #(
     return 1;
   endfunction
 
-  assign vout = started && applies(trim, vdd, iref) ? v2 + vos_buffer : $bitstoreal(64'h7ff8_0000_0000_0000);
+  assign vout = started && applies(trim, vdd, iref) ? output_node + vos_buffer : $bitstoreal(64'h7ff8_0000_0000_0000);
 
 endmodule

@@ -1,4 +1,4 @@
-// Prints the -3 dB point of the Rasbiq model and its gain at 100 kHz against DC for one parameter set.
+// Prints the -3 dB point of the Rasbiq model and its gain at 100 and 150 kHz against DC for one parameter set.
 `timescale 1ns / 1fs
 
 module response;
@@ -98,6 +98,17 @@ module response;
     return $rtoi(1.0 / (frequency * TIME_STEP) + 0.5);
   endfunction
 
+  // The lowest f0 of the sections, whose ringing lasts longest.
+  function automatic real expected_f0();
+    real lowest, f0;
+    lowest = 0;
+    for (int s = 0; s < model.sections; s++) begin
+      f0 = model.gm[s] / (2 * PI * $sqrt(model.c1[s] * model.c2[s]));
+      if (s == 0 || f0 < lowest) lowest = f0;
+    end
+    return lowest;
+  endfunction
+
   // -3 dB POINT
   // The search runs on whole periods in steps, so every window holds whole periods. It brackets
   // the crossing by steps of 1.25 from the expected f0, narrows it by regula falsi (Illinois) in
@@ -106,7 +117,7 @@ module response;
     int  short_period, long_period, period, side;
     real short_error, long_error, short_weight, long_weight, error, share;
 
-    long_period = period_steps(model.gm / (2 * PI * $sqrt(model.c1 * model.c2)));
+    long_period = period_steps(expected_f0());
     relative_gain(long_period, long_error);
     long_error -= LEVEL_DB;
     short_period = long_period;
@@ -160,7 +171,7 @@ module response;
 
   // MAIN
   initial begin
-    real low, high, f3db, gain100k;
+    real low, high, f3db, gain100k, gain150k;
     vss = 0;
     vref = REFERENCE;
     vin = REFERENCE;
@@ -168,7 +179,7 @@ module response;
     vdd = model.set_vdd;
     iref = model.set_iref;
     trim = model.set_code;
-    window = period_steps(model.gm / (2 * PI * $sqrt(model.c1 * model.c2)));
+    window = period_steps(expected_f0());
     #(STEP_NS / 2);
 
     dc_level(REFERENCE - AMPLITUDE, low);
@@ -176,11 +187,14 @@ module response;
     dc_gain = (high - low) / (2 * AMPLITUDE);
     if (!(dc_gain > 0)) $fatal(1, "response: the DC gain is %g", dc_gain);
     relative_gain(period_steps(100e3), gain100k);
+    relative_gain(period_steps(150e3), gain150k);
     corner(f3db);
-    if (!model.finite(f3db) || !model.finite(gain100k)) $fatal(1, "response: f3db_hz = %g, gain100k_db = %g", f3db, gain100k);
+    if (!model.finite(f3db) || !model.finite(gain100k) || !model.finite(gain150k))
+      $fatal(1, "response: f3db_hz = %g, gain100k_db = %g, gain150k_db = %g", f3db, gain100k, gain150k);
 
     $display("f3db_hz = %.7g", f3db);
     $display("gain100k_db = %.5f", gain100k);
+    $display("gain150k_db = %.5f", gain150k);
     $finish(0);
   end
 

@@ -50,32 +50,45 @@ module testbench;
     end
   endtask
 
-  // Offset at vin = vref from the node equations with linear cells, a = go / gm. G3 carries no
-  // current at n2, so n1 sits at vos_g3 + a (vk - n2) from vref, and the currents at n1 sum to
-  // zero. To first order the offset is -2 a (vk - vref), the residuals of G1 and G2.
-  function automatic real offset_closed_form();
+  // Output at DC of one section with linear cells, a = go / gm, for a section input u from vref.
+  // G3 carries no current at n2, so n1 sits at vos_g3 + a (vk - n2) from vref, and the currents
+  // at n1 sum to zero. To first order the offset is -2 a (vk - vref), the residuals of G1 and G2,
+  // and the gain is 1 / (1 + a + 3 a^2).
+  function automatic real section_closed_form(input int s, input real u);
     real a;
-    a = dut.go / dut.gm;
-    return dut.vos_buffer + (-dut.vos_g1 - dut.vos_g2 - dut.vos_gq + (1 + 3 * a) * dut.vos_g3
-                             + a * (3 * a - 2) * (dut.vk - REFERENCE)) / (1 + a + 3 * a * a);
+    a = dut.go[s] / dut.gm[s];
+    return (u - dut.vos_g1[s] - dut.vos_g2[s] - dut.vos_gq[s] + (1 + 3 * a) * dut.vos_g3[s]
+            + a * (3 * a - 2) * (dut.vk[s] - REFERENCE)) / (1 + a + 3 * a * a);
   endfunction
 
-  // Output at DC with the cells' tanh, by iterating the same two node equations. A step of a few
-  // mV against the cells' offsets bends the gain by a few 1e-4, more than the gain check allows.
+  // Offset at vin = vref, each section's output feeding the next.
+  function automatic real offset_closed_form();
+    real u;
+    u = 0;
+    for (int s = 0; s < dut.sections; s++) u = section_closed_form(s, u);
+    return u + dut.vos_buffer;
+  endfunction
+
+  // Output at DC with the cells' tanh, by iterating the same two node equations in each section
+  // in turn. A step of a few mV against the cells' offsets bends the gain by a few 1e-4, more than
+  // the gain check allows.
   function automatic real settled_output(input real input_voltage);
     real a, vl, shift, step, n1, n2;
-    a = dut.go / dut.gm;
-    vl = dut.vl;
-    shift = dut.vk - REFERENCE;
     step = input_voltage - REFERENCE;
-    n1 = 0;
-    n2 = 0;
-    repeat (100) begin
-      n1 = dut.vos_g3 + vl * $atanh(a * (shift - n2) / vl);
-      n2 = vl * $atanh(-$tanh((dut.vos_g1 - step) / vl) - $tanh((dut.vos_gq - n1) / vl)
-                       - 3 * a * (shift - n1) / vl) - dut.vos_g2;
+    for (int s = 0; s < dut.sections; s++) begin
+      a = dut.go[s] / dut.gm[s];
+      vl = dut.vl[s];
+      shift = dut.vk[s] - REFERENCE;
+      n1 = 0;
+      n2 = 0;
+      repeat (100) begin
+        n1 = dut.vos_g3[s] + vl * $atanh(a * (shift - n2) / vl);
+        n2 = vl * $atanh(-$tanh((dut.vos_g1[s] - step) / vl) - $tanh((dut.vos_gq[s] - n1) / vl)
+                         - 3 * a * (shift - n1) / vl) - dut.vos_g2[s];
+      end
+      step = n2;
     end
-    return REFERENCE + n2 + dut.vos_buffer;
+    return REFERENCE + step + dut.vos_buffer;
   endfunction
 
   // STIMULI
@@ -128,15 +141,36 @@ module testbench;
   endtask
 
   // CASES
+  task automatic need_sections(input int count);
+    if (dut.sections != count)
+      $fatal(1, "case %0s needs a set of %0d section(s), %0s has %0d", case_name, count, dut.parameter_file, dut.sections);
+  endtask
+
   // Ideal cells with Q = 1/sqrt(2) and f0 = 200 kHz.
   task automatic ideal_checks();
     real overshoot, gain_db;
+    need_sections(1);
     step_checks(overshoot);
     check("step overshoot (%)", 100 * overshoot, 100 * $exp(-PI), 0.1);
     sine_gain(200e3, gain_db);
     check("gain at 200 kHz (dB)", gain_db, -10 * $log10(2.0), 0.02);
     sine_gain(100e3, gain_db);
     check("gain at 100 kHz (dB)", gain_db, -10 * $log10(1.0625), 0.01);
+  endtask
+
+  // Two sections of ideal cells at f0 = 200 kHz with Q 0.5412 and 1.3066, the fourth-order
+  // Butterworth, whose gain is 1 / sqrt(1 + (f / f0)^8). Its step overshoots by 10.83 %.
+  task automatic ideal_sections_checks();
+    real overshoot, gain_db;
+    need_sections(2);
+    step_checks(overshoot);
+    check("step overshoot (%)", 100 * overshoot, 10.83, 0.1);
+    sine_gain(200e3, gain_db);
+    check("gain at 200 kHz (dB)", gain_db, -10 * $log10(2.0), 0.02);
+    sine_gain(150e3, gain_db);
+    check("gain at 150 kHz (dB)", gain_db, -10 * $log10(1 + 0.75 ** 8), 0.01);
+    sine_gain(100e3, gain_db);
+    check("gain at 100 kHz (dB)", gain_db, -10 * $log10(1 + 0.5 ** 8), 0.01);
   endtask
 
   // Output conductance, vk away from vref and offsets in every cell.
@@ -147,20 +181,24 @@ module testbench;
 
   // Prints the set as read, for the parser's own tests.
   task automatic print_set();
+    string tail;
     $display("code = %0d", dut.set_code);
     $display("vdd = %.17g", dut.set_vdd);
     $display("iref = %.17g", dut.set_iref);
-    $display("gm = %.17g", dut.gm);
-    $display("vl = %.17g", dut.vl);
-    $display("go = %.17g", dut.go);
-    $display("vk = %.17g", dut.vk);
-    $display("pole_hz = %.17g", dut.pole_hz);
-    $display("c1 = %.17g", dut.c1);
-    $display("c2 = %.17g", dut.c2);
-    $display("vos_g1 = %.17g", dut.vos_g1);
-    $display("vos_g2 = %.17g", dut.vos_g2);
-    $display("vos_gq = %.17g", dut.vos_gq);
-    $display("vos_g3 = %.17g", dut.vos_g3);
+    for (int s = 0; s < dut.sections; s++) begin
+      tail = dut.suffix(dut.sections == 1 ? 0 : 1 + s);
+      $display("gm%0s = %.17g", tail, dut.gm[s]);
+      $display("vl%0s = %.17g", tail, dut.vl[s]);
+      $display("go%0s = %.17g", tail, dut.go[s]);
+      $display("vk%0s = %.17g", tail, dut.vk[s]);
+      $display("pole_hz%0s = %.17g", tail, dut.pole_hz[s]);
+      $display("c1%0s = %.17g", tail, dut.c1[s]);
+      $display("c2%0s = %.17g", tail, dut.c2[s]);
+      $display("vos_g1%0s = %.17g", tail, dut.vos_g1[s]);
+      $display("vos_g2%0s = %.17g", tail, dut.vos_g2[s]);
+      $display("vos_gq%0s = %.17g", tail, dut.vos_gq[s]);
+      $display("vos_g3%0s = %.17g", tail, dut.vos_g3[s]);
+    end
     $display("vos_buffer = %.17g", dut.vos_buffer);
   endtask
 
@@ -212,7 +250,7 @@ module testbench;
     vss = 0;
     vref = REFERENCE;
     vin = REFERENCE;
-    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "give the case as +case=ideal, offset or load");
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "give the case as +case=ideal, ideal_sections, offset or load");
     wait (dut.loaded);
     vdd = dut.set_vdd;
     iref = dut.set_iref;
@@ -220,6 +258,7 @@ module testbench;
     #(STEP_NS / 2);
 
     if (case_name == "ideal") ideal_checks();
+    else if (case_name == "ideal_sections") ideal_sections_checks();
     else if (case_name == "offset") offset_checks();
     else if (case_name == "load") print_set();
     else $fatal(1, "unknown case %0s", case_name);

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -107,18 +108,151 @@ def test_wiring_value_must_parse():
         model.wiring_farads(["Cwire0 inn xcell.mirror 2zz"])
 
 
+def test_cell_wiring_keeps_to_its_own_section(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt section_a vdd vss vin vref vbt n2 pd pdb\n"
+                    "Cw0 n1 xg3_mirror 2e-15\n"
+                    ".ends section_a\n"
+                    ".subckt section_b vdd vss vin vref vbt n2 pd pdb\n"
+                    "Cw0 n2 xg3_mirror 3e-15\n"
+                    "Cw1 tail3 vss 7e-15\n"
+                    ".ends section_b\n")
+    assert model.cell_wiring(str(path), "section_a") == ["Cwire0 inn xcell.mirror 2e-15"]
+    assert model.cell_wiring(str(path), "section_b") == ["Cwire0 held xcell.mirror 3e-15", "Cwire1 tail 0 7e-15"]
+
+
+def test_cell_wiring_of_a_schematic_section_is_empty(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt section_a vdd vss vin vref vbt n2 pd pdb\n"
+                    "XC1a n1 vss cap_cmim w=24.2u l=24.2u\n"
+                    ".ends section_a\n")
+    assert model.cell_wiring(str(path), "section_a") == []
+
+
+def test_cell_wiring_needs_the_section_in_the_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core vdd vss vin vref vbt n2\nCw0 n1 xg3_mirror 2e-15\n.ends core\n")
+    with pytest.raises(MeasureError, match="no subcircuit section_b"):
+        model.cell_wiring(str(path), "section_b")
+
+
+# VARIANT FROM THE HEADER
+
+def header(tmp_path, *lines, variant=None):
+    if variant is not None:
+        (tmp_path / "variant.spice").write_text(variant)
+        lines = (*lines, f'.include "{tmp_path / "variant.spice"}"')
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.temp 27\n.param vdd=3.3\n" + "".join(f"{line}\n" for line in lines))
+    return str(path)
+
+
+@pytest.mark.parametrize("sections", [1, 2])
+def test_header_sections_follows_the_included_variant(tmp_path, sections):
+    path = header(tmp_path, variant=f"* VARIANT\n.param sections={sections}\n")
+    assert model.header_sections(path) == sections
+    assert model.VARIANTS[sections].top == ["rasbiq", "rasbiq4"][sections - 1]
+
+
+def test_header_sections_reads_a_parameter_line_of_several(tmp_path):
+    assert model.header_sections(header(tmp_path, ".param code=7 sections = 2")) == 2
+
+
+@pytest.mark.parametrize("lines, variant, message", [
+    ((), None, "sets no sections parameter"),
+    ((), "* sections=2 in a comment\n", "sets no sections parameter"),
+    ((".param sections=1",), ".param sections=2\n", "sets sections to"),
+    ((".param sections=3",), None, "only 1 (rasbiq) or 2 (rasbiq4)"),
+    ((".param sections=two",), None, "only 1 (rasbiq) or 2 (rasbiq4)"),
+])
+def test_header_sections_missing_or_garbled_fails(tmp_path, lines, variant, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        model.header_sections(header(tmp_path, *lines, variant=variant))
+
+
+def test_header_sections_needs_the_header(tmp_path):
+    with pytest.raises(MeasureError):
+        model.header_sections(str(tmp_path / "none.spice"))
+
+
+# DECKS OF EACH VARIANT
+
+def test_whole_deck_of_rasbiq4_holds_both_sections():
+    deck = model.whole_deck("header.spice", "cells.spice", model.VARIANTS[2])
+    assert "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq4\n" in deck
+    assert "Xsection_wire 0 xdut.n2a section_wire\n" in deck
+    assert "/cells/rasbiq4.spice" in deck and "/cells/rasbiq.spice" not in deck
+    assert "v(xdut.xsection_a.n1) v(xdut.n2a) v(xdut.xsection_b.n1) v(xdut.n2)" in deck
+    assert "benches/trim_search.ctl" in deck
+
+
+def test_whole_deck_of_rasbiq_is_the_second_order_top():
+    deck = model.whole_deck("header.spice", "cells.spice", model.VARIANTS[1])
+    assert "Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq\n" in deck
+    assert "section_wire" not in deck and "/cells/rasbiq4.spice" not in deck
+    assert "wrdata whole_op_$best_code v(vout) v(vin) v(xdut.xcore.n1) v(xdut.n2)\n" in deck
+
+
+def test_nodes_deck_excites_each_held_node_in_turn():
+    voltages = {"xdut.xsection_a.n1": 1.64, "xdut.n2a": 1.651, "xdut.xsection_b.n1": 1.66, "xdut.n2": 1.649}
+    deck = model.nodes_deck("header.spice", "cells.spice", model.VARIANTS[2], 7, voltages)
+    assert "Vnode0 xdut.xsection_a.n1 0 dc 1.6400000000e+00 ac 1\n" in deck
+    assert "Vnode3 xdut.n2 0 dc 1.6490000000e+00 ac 0\n" in deck
+    runs = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert runs == [f"wrdata nodes_{index} i(vnode0) i(vnode1) i(vnode2) i(vnode3)" for index in range(4)]
+    assert deck.index("alter vnode2 acmag=0\nalter vnode3 acmag=1") > deck.index("wrdata nodes_2")
+
+
+# PICKED CODE
+
+def write_response(path, corner):
+    """A Butterworth pair whose -3 dB point lies at corner."""
+    frequency = np.logspace(3, 7, 161)
+    f0 = corner / (10 ** 0.3 - 1) ** 0.25
+    s = 1j * frequency / f0
+    response = 1 / (s * s + math.sqrt(2) * s + 1)
+    rows = "".join(f"{f:.10e} {v.real:.10e} {v.imag:.10e} 1 0\n" for f, v in zip(frequency, response))
+    path.write_text("frequency v(vout) v(vout) v(vsig) v(vsig)\n" + rows)
+
+
+@pytest.mark.parametrize("corners, picked", [
+    ({8: 212e3, 4: 188e3, 6: 196e3, 7: 203e3}, 7),
+    ({8: 212e3, 4: 188e3, 6: 197e3, 7: 204e3}, 6),
+])
+def test_picked_code_is_the_nearest_of_the_search(tmp_path, corners, picked):
+    for code, corner in corners.items():
+        write_response(tmp_path / f"trim_ac_{code}", corner)
+    write_response(tmp_path / f"whole_ac_{picked}", corners[picked])
+    assert model.picked_code(str(tmp_path)) == picked
+
+
+def test_picked_code_must_be_the_code_the_deck_reran(tmp_path):
+    for code, corner in {6: 196e3, 7: 203e3}.items():
+        write_response(tmp_path / f"trim_ac_{code}", corner)
+    write_response(tmp_path / "whole_ac_6", 196e3)
+    with pytest.raises(MeasureError, match="picks 7"):
+        model.picked_code(str(tmp_path))
+
+
+def test_picked_code_needs_a_search(tmp_path):
+    with pytest.raises(MeasureError):
+        model.picked_code(str(tmp_path))
+
+
 # MODEL OUTPUT
 
 def test_model_output_is_read():
-    figures = model.read_model_output("compiling\nf3db_hz = 1.9734e+05\ngain100k_db = -0.1234\n")
-    assert figures == {"f3db_hz": pytest.approx(197340.0), "gain100k_db": pytest.approx(-0.1234)}
+    figures = model.read_model_output("compiling\nf3db_hz = 1.9734e+05\ngain100k_db = -0.1234\ngain150k_db = -0.4567\n")
+    assert figures == {"f3db_hz": pytest.approx(197340.0), "gain100k_db": pytest.approx(-0.1234),
+                       "gain150k_db": pytest.approx(-0.4567)}
 
 
 @pytest.mark.parametrize("text", [
-    "f3db_hz = 1.9734e+05\n",
-    "f3db_hz = 1.9734e+05\ngain100k_db = nan\n",
-    "f3db_hz = 1.9734e+05\nf3db_hz = 2e5\ngain100k_db = -0.1\n",
-    "f3db_hz = about 200k\ngain100k_db = -0.1\n",
+    "f3db_hz = 1.9734e+05\ngain100k_db = -0.1\n",
+    "f3db_hz = 1.9734e+05\ngain100k_db = nan\ngain150k_db = -0.4\n",
+    "f3db_hz = 1.9734e+05\nf3db_hz = 2e5\ngain100k_db = -0.1\ngain150k_db = -0.4\n",
+    "f3db_hz = about 200k\ngain100k_db = -0.1\ngain150k_db = -0.4\n",
+    "f3db_hz = 1.9734e+05\ngain100k_db = -0.1\ngain150k_db = inf\n",
     "",
 ])
 def test_model_output_missing_or_garbled_fails(text):

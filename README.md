@@ -144,15 +144,23 @@ layout/buffer.py draws the flat cell `buffer`, 108.0 um by 58.62 um (6,331 um2).
 
 ## The model
 
-model/rasbiq.sv is a real-number model of the filter in SystemVerilog. It steps the two node equations every 1 ns (2 ns in the response runner), C1 dv1/dt = i1 + iQ + i2 and C2 dv2/dt = i3, with each cell's current gm vl tanh((v+ - v- + vos)/vl) + go (vk - vout_cell) passed through one pole-zero pair for its mirror, and vout = v2 + vos_buffer. It reads one parameter set per corner and code, and vout is NaN wherever that set does not apply (another code, vdd off by more than 10 mV, iref off by more than 1%).
+model/rasbiq.sv is a real-number model of the filter in SystemVerilog. It steps the two node equations every 1 ns (2 ns in the response runner), C1 dv1/dt = i1 + iQ + i2 and C2 dv2/dt = i3, with each cell's current gm vl tanh((v+ - v- + vos)/vl) + go (vk - vout_cell) passed through one pole-zero pair for its mirror, and vout = v2 + vos_buffer. For rasbiq4 it steps two such sections in cascade, the second driven by the first one's n2, and vout is the second one's v2 + vos_buffer. It reads one parameter set per corner and code, and vout is NaN wherever that set does not apply (another code, vdd off by more than 10 mV, iref off by more than 1%). A set for rasbiq gives the section keys bare (gm, vl, go, vk, pole_hz, c1, c2, vos_g1, vos_g2, vos_gq, vos_g3). A set for rasbiq4 gives each of them twice, with _a for section A on vin and _b for section B on the buffer, and a bare section key has no place in it. code, vdd, iref and vos_buffer are shared.
 
-The model bench (benches/model.py, the command bench `model`) writes that set from the blocks at its corner. It runs the whole IP at all 16 codes on the extracted blocks and keeps the code that the trim would pick. At that code it holds n1 and n2 at their operating points and reads each node's total capacitance at 200 kHz. It runs one schematic transconductor on the bias block, loaded with the drawn wiring of G3 as read from the extracted netlist, for gm and the mirror pole (matched to the cell's complex transconductance at 200 kHz), go, vk and vl. It then runs the model and prints its -3 dB point against the transistors' own.
+The model bench (benches/model.py, the command bench `model`) writes that set from the blocks at its corner. It takes the top from the sections parameter of its configuration's header, as the decks do. On the whole IP it runs the trim search of the trim bench (benches/trim_search.ctl, a bisection of four or five codes) and runs the picked code again on its own finer sweep. At that code it holds every n1 and n2 at their operating points and reads each node's total capacitance at 200 kHz. It runs one schematic transconductor on the bias block, loaded with the drawn wiring of G3 as read from the extracted netlist (for rasbiq4 one run a section, or one for both when their wiring is the same), for gm and the mirror pole (matched to the cell's complex transconductance at 200 kHz), go, vk and vl. It then runs the model and prints its -3 dB point against the transistors' own.
 
 | corner | code | transistors | model | f3db_err_pct | model gain at 100 kHz | transistors' gain at 100 kHz |
 |---|---|---|---|---|---|---|
 | tt, 27 C | 7 | 203.13 kHz | 203.45 kHz | +0.16 % | -0.313 dB | -0.343 dB |
 | slow, -40 C | 6 | 200.37 kHz | 202.82 kHz | +1.22 % | -0.370 dB | -0.421 dB |
 | fast, 85 C | 6 | 197.58 kHz | 195.17 kHz | -1.22 % | -0.289 dB | -0.286 dB |
+
+For rasbiq4, with the section cores still on their schematic and the bias and buffer extracted, `signoff sim signoff/rasbiq4.toml model` gives the figures below. The shape row there is model_shape on the gain at 150 kHz.
+
+| corner | code | transistors | model | f3db_err_pct | model gain at 150 kHz | transistors' gain at 150 kHz |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 6 | 197.59 kHz | 197.12 kHz | -0.24 % | -0.608 dB | -0.590 dB |
+| slow, -40 C | 6 | 203.77 kHz | 205.37 kHz | +0.79 % | -0.627 dB | -0.691 dB |
+| fast, 85 C | 6 | 201.18 kHz | 197.84 kHz | -1.66 % | -0.391 dB | -0.239 dB |
 
 The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well. In a scratch run of the model bench with the one cell's well on vdd instead, as G1's and G2's are, gm moved by -0.3 to +1.9% and the agreement read +0.89 to +1.07 %. Neither kind of cell alone describes the four, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell is the fix, and it is not built yet.
 
