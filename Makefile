@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/core.spice cells/buffer.spice
+DEVICE_CELLS := cells/bias.spice cells/transconductor.spice cells/core.spice cells/section_a.spice \
+  cells/section_b.spice cells/buffer.spice
 
 .PHONY: setup typical test devices rules layout signoff crossings plots clean
 
