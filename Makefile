@@ -75,12 +75,17 @@ crossings: setup layout
 	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 # PLOTS
-# The response is drawn from the trim run of the last `make signoff`, the core from its GDS.
+# The responses come from trim runs of all 16 codes at tt, one for each variant, the blocks from their GDS.
 plots: setup layout
 	for block in core section_a section_b bias buffer; do $(PYTHON) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/plot_response.py build/signoff/rasbiq/spec/trim/tt_temp_27 doc/response_tt.png \
+	for variant in rasbiq rasbiq4; do \
+	  signoff sim signoff/$$variant.toml trim --corner tt --at temp=27 --at every_code=1 --out build/plots/$$variant || exit 1; \
+	done
+	$(PYTHON) scripts/plot_response.py build/plots/rasbiq/spec/trim/tt_* doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, extracted bias, core and buffer, all 16 codes (scripts/plot_response.py)"
+	$(PYTHON) scripts/plot_response.py build/plots/rasbiq4/spec/trim/tt_* doc/response_rasbiq4_tt.png \
+	  "rasbiq4 trim bench, tt 3.3 V 27 C, extracted bias, sections and buffer, all 16 codes (scripts/plot_response.py)" 4
 
 # SUPPLY REJECTION CURVES
 # BEFORE names the folder of a psrr run at the three corners on an earlier design, made with the
@@ -104,7 +109,7 @@ AMPLITUDES := 0.015,0.03,0.05,0.075,0.1
 VREF_LEVELS := 1.55,1.6,1.625,1.65,1.675,1.7,1.75
 DATASHEET_SIMS := \
   "common_mode $(NINE_POINTS) --schematic --out $(DATASHEET_RUNS)/common_mode" \
-  "trim $(NINE_POINTS) --out $(DATASHEET_RUNS)/trim_corners" \
+  "trim $(NINE_POINTS) --at every_code=1 --out $(DATASHEET_RUNS)/trim_corners" \
   "drift --corner tt --at temp=-40,0,27,55,85 --out $(DATASHEET_RUNS)/drift_temperature" \
   "drift --corner tt --at temp=27 --at vdd=3.0,3.3,3.6 --out $(DATASHEET_RUNS)/drift_supply" \
   "cell $(NINE_POINTS) --out $(DATASHEET_RUNS)/cell" \
@@ -114,8 +119,8 @@ DATASHEET_SIMS := \
   "powerup --corner slow --at temp=85 --out $(DATASHEET_RUNS)/powerup" \
   "function --corner tt --at code=7 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_typical" \
   "function --corner slow --at temp=85 --at code=14 --at amplitude=$(AMPLITUDES) --out $(DATASHEET_RUNS)/thd_amplitude_worst" \
-  "trim --corner tt --at temp=27 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim_tt" \
-  "trim --corner slow --at temp=-40 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_trim_slow" \
+  "trim --corner tt --at temp=27 --at vref_level=$(VREF_LEVELS) --at every_code=1 --out $(DATASHEET_RUNS)/vref_trim_tt" \
+  "trim --corner slow --at temp=-40 --at vref_level=$(VREF_LEVELS) --at every_code=1 --out $(DATASHEET_RUNS)/vref_trim_slow" \
   "function --corner tt --at code=7 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_tt" \
   "function --corner slow --at code=6 --at vref_level=$(VREF_LEVELS) --out $(DATASHEET_RUNS)/vref_function_slow" \
   "psrr --corner tt,slow,fast --at temp=27 --at adc_switch=0,1 --out $(DATASHEET_RUNS)/psrr_switch" \

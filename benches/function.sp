@@ -21,6 +21,12 @@ Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq
 .endif
 Xwires 0 xdut.vbt xdut.vbb xdut.n2 vout wire_loads ; estimated top-level wiring
 
+* TOLERANCE
+* The run reads a gain to 0.01 dB and a THD near -50 dBc, which reltol=1e-3 holds as well as the
+* sign-off's 1e-4 (rasbiq4, slow, code 0: THD -46.99 against -47.03 dBc, gain within 0.0001 dB)
+* in two thirds of the time.
+.options reltol=1e-3
+
 .control
 optran 1 1 1 0 0 0
 set wr_singlescale

@@ -244,19 +244,19 @@ def trim(folder):
         return op_error
 
     # The deck's bisection leaves the responses of the codes it tried, among them the picked code
-    # and its neighbour across 200 kHz, and both ends of the range.
+    # and its neighbour across 200 kHz; a datasheet run leaves all 16.
     responses = {}
     for code in range(16):
         path = os.path.join(folder, f"trim_ac_{code}")
         if os.path.exists(path):
             ac = read_table(path)
             responses[code] = (ac["scale"], column(ac, "v(vout)", path) / column(ac, "v(vsig)", path))
-    for code in (0, 15):
-        if code not in responses:
-            raise MeasureError(f"{os.path.join(folder, f'trim_ac_{code}')} is missing")
+    if not responses:
+        raise MeasureError(f"{folder} holds no trim_ac_CODE response")
     corners = {code: corner_frequency(*response) for code, response in responses.items()}
     code = nearest_code(corners)
     frequency, response = responses[code]
+    ends = {f"f3db_code{end}_khz": corners[end] / 1e3 for end in (0, 15) if end in corners}
     return {
         **op_error,
         "f3db_khz": corners[code] / 1e3,
@@ -266,8 +266,7 @@ def trim(folder):
         "gain100k_db": relative_gain_db(frequency, response, 100e3),
         "gain150k_db": relative_gain_db(frequency, response, 150e3),
         "rejection_db": -relative_gain_db(frequency, response, ALIAS_HZ),
-        "f3db_code0_khz": corners[0] / 1e3,
-        "f3db_code15_khz": corners[15] / 1e3,
+        **ends,
     }
 
 

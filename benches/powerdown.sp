@@ -68,11 +68,13 @@ alterparam sleep = 40u
 reset
 * The sampling switch is held closed in the long runs, because the clock's 2 ns edges would set
 * the time step of hundreds of microseconds and bear on no current drawn here. A held pulse still
-* sets a breakpoint at every edge, so its period runs past the end of the run.
+* sets a breakpoint at every edge, so its period runs past the end of the run. The step is
+* limited to 500 ns instead, because unlimited steps lost convergence during the power-up at tt,
+* -40 C.
 alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
 alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
 save i(vip)
-tran 1u 300u
+tran 1u 300u 0 500n
 wrdata powerdown_asleep i(vip)
 destroy all
 
@@ -98,7 +100,7 @@ foreach level 0.3 3.0
   alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
   alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
   save i(vpin)
-  tran 1u 200u
+  tran 1u 200u 0 500n
   wrdata powerdown_leak_$level i(vpin)
   destroy all
 end

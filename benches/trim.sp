@@ -9,6 +9,11 @@ Trim search of Rasbiq at every code
 Vsig vsig 0 dc 1.65 ac 1
 Rvin vsig vin 10k
 
+* RESPONSE CODES
+* The datasheet's runs set every_code to 1 for the response of all 16 codes.
+.param every_code=0
+.csparam every_code_run={every_code}
+
 * DEVICE UNDER TEST
 .if (sections == 2)
 Xdut vdd 0 vin vref iref trim0 trim1 trim2 trim3 pd vout rasbiq4
@@ -37,14 +42,16 @@ end
 
 * RESPONSES
 * The search leaves the responses of the codes it tried, the picked code and its neighbour among
-* them; both ends of the trim range follow.
+* them. A run that sets every_code adds all 16, for the datasheet.
 .include trim_search.ctl
-foreach trim 0 15
-  alterparam code = $trim
-  reset
-  ac dec 40 1k 10meg
-  wrdata trim_ac_$trim v(vout) v(vsig)
-  destroy all
+if every_code_run = 1
+  foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam code = $trim
+    reset
+    ac dec 40 1k 10meg
+    wrdata trim_ac_$trim v(vout) v(vsig)
+    destroy all
+  end
 end
 .endc
 .end

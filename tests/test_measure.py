@@ -330,12 +330,19 @@ def test_trim_operating_point_error_in_both_signs(tmp_path):
 
 
 def test_trim_picks_among_the_codes_the_bisection_tried(tmp_path):
-    # a bisection towards 200 kHz tries 8, 4, 6 and 7 (7 falls short, 8 is above), then 0 and 15
+    # a bisection towards 200 kHz tries 8, 4, 6 and 7: 7 falls short and 8 is above
     corners = [130e3 + 9.5e3 * code for code in range(16)]
-    write_trim_folder(tmp_path, corners, [0.0] * 16, codes=(0, 4, 6, 7, 8, 15))
+    write_trim_folder(tmp_path, corners, [0.0] * 16, codes=(4, 6, 7, 8))
     figures = measure.trim(str(tmp_path))
     assert figures["code"] == 7
     assert figures["f3db_khz"] == pytest.approx(196.5, rel=0.005)
+    assert "f3db_code0_khz" not in figures
+
+
+def test_trim_of_every_code_gives_both_ends(tmp_path):
+    corners = [130e3 + 9.5e3 * code for code in range(16)]
+    write_trim_folder(tmp_path, corners, [0.0] * 16)
+    figures = measure.trim(str(tmp_path))
     assert figures["f3db_code0_khz"] == pytest.approx(130.0, rel=0.005)
     assert figures["f3db_code15_khz"] == pytest.approx(272.5, rel=0.005)
 
@@ -354,10 +361,15 @@ def test_trim_rejection_of_the_second_order_shape(tmp_path):
     assert measure.trim(str(tmp_path))["rejection_db"] == pytest.approx(28.3, abs=0.1)
 
 
-@pytest.mark.parametrize("missing", ["trim_ac_0", "trim_ac_15", "trim_op_5"])
-def test_trim_with_an_end_or_an_operating_point_missing_fails(tmp_path, missing):
-    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, codes=(0, 7, 8, 15))
-    os.remove(tmp_path / missing)
+def test_trim_with_an_operating_point_missing_fails(tmp_path):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, codes=(7, 8))
+    os.remove(tmp_path / "trim_op_5")
+    with pytest.raises(measure.MeasureError):
+        measure.trim(str(tmp_path))
+
+
+def test_trim_with_no_response_fails(tmp_path):
+    write_trim_folder(tmp_path, [200e3] * 16, [0.0] * 16, codes=())
     with pytest.raises(measure.MeasureError):
         measure.trim(str(tmp_path))
 
