@@ -43,8 +43,8 @@ def plot_drift(runs, output):
     plot.close(figure)
 
 
-def plot_trimmed(runs, output):
-    trim_runs = datasheet.bench_runs(os.path.join(runs, "trim_corners"), "trim")
+def plot_trimmed(trim_folder, output, title="Trimmed response at the nine points", floor_db=-20, top_hz=1e6):
+    trim_runs = datasheet.bench_runs(trim_folder, "trim")
     figure, axes = plot.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, temperature in datasheet.POINTS:
         folder = datasheet.pick(trim_runs, corner, temperature)
@@ -55,12 +55,12 @@ def plot_trimmed(runs, output):
                       linewidth=1.0, label=f"{corner} {temperature:g} C, code {figures['code']}, {figures['f3db_khz']:.1f} kHz")
     axes.axhline(-3, color="0.5", linewidth=0.5)
     axes.axvspan(190e3, 210e3, color="0.9", label="190 to 210 kHz")
-    axes.set_xlim(2e4, 1e6)
+    axes.set_xlim(2e4, top_hz)
     axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_ylim(-20, 1)
+    axes.set_ylim(floor_db, 1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout / source (dB)")
-    axes.set_title(f"Trimmed response at the nine points\n{blocks_title(folder)} (scripts/plot_datasheet.py)", fontsize=9)
+    axes.set_title(f"{title}\n{blocks_title(folder)} (scripts/plot_datasheet.py)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -94,13 +94,21 @@ def plot_psrr_switch(runs, output):
 
 
 def main(arguments):
+    # rasbiq4's trimmed response comes from the trim runs of its sign-off.
+    if len(arguments) == 3 and arguments[0] == "rasbiq4":
+        try:
+            plot_trimmed(arguments[1], arguments[2], "rasbiq4: trimmed response at the nine points", -90, 2e6)
+        except measure.MeasureError as error:
+            print(f"measure error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) != 2:
-        print("usage: plot_datasheet.py RUNS FOLDER", file=sys.stderr)
+        print("usage: plot_datasheet.py RUNS FOLDER, or plot_datasheet.py rasbiq4 SIGNOFF_RUN OUTPUT.png", file=sys.stderr)
         return 2
     runs, folder = arguments
     try:
         plot_drift(runs, os.path.join(folder, "f0_drift.png"))
-        plot_trimmed(runs, os.path.join(folder, "response_corners.png"))
+        plot_trimmed(os.path.join(runs, "trim_corners"), os.path.join(folder, "response_corners.png"))
         plot_psrr_switch(runs, os.path.join(folder, "psrr_switch.png"))
     except measure.MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 # Rasbiq
 
-Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13G2, with a 200 kHz corner and a low untrimmed output offset. It sits between the resistive-bridge sensor buffer and the SAR ADC of a sensor-interface chip, runs from 3.0 to 3.6 V over -40 to 85 C, and uses only sg13_hv devices, cap_cmim capacitors and rppd resistors.
+Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13G2, with a 200 kHz corner and a low untrimmed output offset. It sits between the resistive-bridge sensor buffer and the SAR ADC of a sensor-interface chip, runs from 3.0 to 3.6 V over -40 to 85 C, and uses only sg13_hv devices, cap_cmim capacitors and rppd resistors. A fourth-order variant, rasbiq4, has the same pins, blocks and corner and puts a second section in cascade, for about 70 dB of rejection at 1.02 MHz, where a 1 MS/s ADC folds a tone onto 20 kHz, against about 30 dB for rasbiq.
 
 ```
  vin ---->[G1]---+
@@ -15,6 +15,17 @@ Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13
 ```
 
 Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-integrator loop. Each mirror is sized so that its diode node rests at 1.65 V at typical, where the loop holds every integrator output, so a cell has no systematic offset there. G3 and GQ face the same way, so their residuals cancel at n1 and only G1 and G2 reach the output. G1's and G2's pairs sit on a quiet n-well held near vdd, whose body effect widens the DC input range without carrying the supply into the band. A 4-bit trim of the tail current sets the corner at each process corner. A two-stage Miller buffer drives the ADC's sampling switch. The pin pd powers the IP down to a fraction of a nanoampere, and it wakes in about 10 us.
+
+```
+ rasbiq4
+ vin --->[section A]--- n2a --->[section B]--- n2 --->[buffer]---> vout ---> ADC switch, 2 pF
+          Q 0.541                Q 1.307
+          C1 3 units             C1 7 units
+          C2 14 units            C2 7 units
+ iref, trim[3:0], pd --->[bias]---> the eight tails of both sections; bias of the buffer
+```
+
+Each section of rasbiq4 is the core's wiring with its own capacitor array (cells/section_a.spice and cells/section_b.spice, drawn by layout/core.py from their unit maps). One bias block and one trim code drive all eight tails, so one gm sets both f0, and the two ratios were found by simulation, because the mirror pole raises Q most in the high-Q section.
 
 ![Trim bench at typical](doc/response_tt.png)
 
@@ -191,17 +202,19 @@ make typical    # the main bench (whole chain, transient, ADC clocked) at tt
 make test       # the project's own tests, as .ci/run calls them
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, one after another; CI runs the same configurations, the block ones beside the rasbiq one and the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the response above from the last full run and the three blocks' pictures from their GDS (scripts/plot_layout.py).
+The main bench of rasbiq4 is `signoff sim signoff/rasbiq4.toml function --corner tt`. The benches are the same for both variants and choose the top by the parameter sections, which each configuration sets in its `[spice]` include (benches/variant_rasbiq.spice or benches/variant_rasbiq4.spice).
+
+`make signoff` runs `signoff run` on every configuration in signoff/, one after another; CI runs the same configurations all at once, beside the tests. `signoff` is a tool that the project needs. It judges the project and builds nothing, and only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. While designing, `signoff sim signoff/rasbiq.toml BENCH --corner tt` runs one bench at one corner. `make plots` redraws the responses of both variants at tt from trim runs of all 16 codes and the five drawn cells' pictures from their GDS (scripts/plot_layout.py).
 
 ## Files
 
 | folder | holds |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a file: bias, transconductor, core, buffer and the top rasbiq; wire_loads, the estimated top-level wiring that the benches add |
+| cells/ | one hand-written SPICE subcircuit a file: bias, transconductor, core, section_a, section_b, buffer and the tops rasbiq and rasbiq4; wire_loads, the estimated top-level wiring that the benches add |
 | benches/ | the plain ngspice decks (cell, trim, dc, loop, function, noise, psrr, range, powerdown, pd_toggle, and core, bias and buffer for each drawn block alone), their shared harness, ADC load and trim search (trim_search.ctl, included by the decks that search for the code themselves), and measure.py, which turns each deck's tables into figures; model.py, the model's command bench; the decks of the datasheet and the records |
 | model/ | rasbiq.sv, the real-number model; testbench.sv, its self-checking testbench; response.sv, which prints the model's -3 dB point; records.sv, the long records |
 | layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks (core.py also draws the two section cores from their unit maps), and rules.py, our own measure of LU.b and the wide-line spacing |
-| signoff/ | rasbiq.toml, core.toml, bias.toml and buffer.toml, the locked limits and the pending list |
+| signoff/ | rasbiq.toml, rasbiq4.toml, core.toml (the core and both section cores), bias.toml and buffer.toml, the locked limits and the pending list |
 | crossings/, datasheet/, records/ | configurations that include rasbiq.toml for runs outside CI: the crossings, the datasheet's runs and the transistor records |
 | scripts/ | check_devices.py (every sg13_hv device inside the model's fitted range), datasheet.py and records.py (the figures of those runs), and the plot scripts |
 | tests/ | tests of every measurement script and of the model, their cases, and the planted faults |
