@@ -314,11 +314,9 @@ def cell(folder):
 
 
 def dc(folder):
-    path = os.path.join(folder, "dc_op.txt")
-    op = read_table(path)
-    offset = float(column(op, "v(vout)", path)[0] - column(op, "v(vin)", path)[0])
     path = os.path.join(folder, "dc_tf.txt")
     transfer = read_table(path)
+    offset = float(column(transfer, "offset", path)[0])
     gain = float(column(transfer, "transfer_function", path)[0])
     if gain <= 0:
         raise MeasureError(f"DC gain {gain:g} is not positive")

@@ -338,12 +338,33 @@ def budget_op(folder, code):
     return single_row(os.path.join(folder, f"offset_budget_op_{code}"), BUDGET_COLUMNS)
 
 
+SECTIONS = ("section_a", "section_b")
+SECTION_COLUMNS = ("v(vout)", "v(vin)", "v(xdut.n2)", "v(xdut.n2a)") + tuple(
+    f"v(xdut.x{section}.x{cell}_mirror)" for section in SECTIONS for cell in CELLS)
+
+
+def section_op(folder, code):
+    return single_row(os.path.join(folder, f"offset_budget_sections_{code}"), SECTION_COLUMNS)
+
+
+def section_shares(op):
+    """Output offset in V of each section (its output less its input) and of the buffer, for rasbiq4."""
+    return {"section_a": op["v(xdut.n2a)"] - op["v(vin)"], "section_b": op["v(xdut.n2)"] - op["v(xdut.n2a)"],
+            "buffer": op["v(vout)"] - op["v(xdut.n2)"]}
+
+
 def offset_budget(folder):
     figures = {}
+    two_sections = os.path.exists(os.path.join(folder, "offset_budget_sections_0"))
     for code in (0, 15):
-        op = budget_op(folder, code)
+        if two_sections:
+            op = section_op(folder, code)
+            for name, share in section_shares(op).items():
+                figures[f"{name}_code{code}_mv"] = share * 1e3
+        else:
+            op = budget_op(folder, code)
+            figures[f"diode_error_g1_code{code}_mv"] = diode_errors(op)["g1"] * 1e3
         figures[f"offset_code{code}_mv"] = (op["v(vout)"] - op["v(vin)"]) * 1e3
-        figures[f"diode_error_g1_code{code}_mv"] = diode_errors(op)["g1"] * 1e3
     return figures
 
 
@@ -702,6 +723,29 @@ def budget_table(folder_budget, folder_cell, folder_corners):
     return text
 
 
+def section_budget_table(folder_budget, folder_trim):
+    """rasbiq4's offset by section at the trimmed code; the code comes from the sign-off's trim runs."""
+    budget_runs = bench_runs(folder_budget, "offset_budget")
+    trim_runs = bench_runs(folder_trim, "trim")
+    rows = []
+    for corner, temperature in POINTS:
+        trim = trimmed(pick(trim_runs, corner, temperature))
+        code = trim["code"]
+        path = pick(budget_runs, corner, temperature)
+        op = section_op(path, code)
+        shares = section_shares(op)
+        diodes = {section: np.mean([op[f"v(xdut.x{section}.x{cell}_mirror)"] for cell in CELLS]) - REFERENCE_V
+                  for section in SECTIONS}
+        rows.append([point_label(corner, temperature), code] + [signed(diodes[section] * 1e3, 0) for section in SECTIONS]
+                    + [signed(shares[name] * 1e3) for name in ("section_a", "section_b", "buffer")]
+                    + [signed(sum(shares.values()) * 1e3), signed(trim["offset_mv"])])
+    text = "# rasbiq4's systematic offset by section at the trimmed code\n\n" + blocks_line(extracted_blocks(path))
+    text += "\nMean diode node of each section's four cells against 1.65 V, and each stage's output less its input (mV).\n\n"
+    text += markdown_table(["point", "code", "e section A", "e section B", "section A", "section B", "buffer", "sum",
+                            "trim bench"], rows)
+    return text
+
+
 def sigma_table(folders):
     columns = []
     for folder in folders:
@@ -1030,6 +1074,12 @@ def main(arguments):
     try:
         if len(arguments) == 3 and arguments[0] == "tables":
             tables(arguments[1], arguments[2])
+            return 0
+        if len(arguments) == 4 and arguments[0] == "sections":
+            text = section_budget_table(arguments[1], arguments[2])
+            with open(arguments[3], "w") as handle:
+                handle.write(text)
+            print(text)
             return 0
         if len(arguments) == 2 and arguments[0] == "capacitance":
             for name, value in capacitance_figures(arguments[1]).items():

@@ -374,9 +374,11 @@ def test_trim_with_no_response_fails(tmp_path):
         measure.trim(str(tmp_path))
 
 
+DC_COLUMNS = ["transfer_function", "transfer_function", "offset"]
+
+
 def test_dc_gain_and_offset(tmp_path):
-    write_table(tmp_path / "dc_op.txt", ["v(vout)", "v(vout)", "v(vin)"], [[1.6512, 1.6512, 1.65]])
-    write_table(tmp_path / "dc_tf.txt", ["transfer_function", "transfer_function"], [[0.5, 0.5]])
+    write_table(tmp_path / "dc_tf.txt", DC_COLUMNS, [[0.5, 0.5, 0.0012]])
     figures = measure.dc(str(tmp_path))
     assert figures["offset_mv"] == pytest.approx(1.2, abs=1e-6)
     assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
@@ -397,9 +399,14 @@ def test_core_without_its_output_fails(tmp_path):
 
 
 def test_dc_offset_sign_follows_the_output(tmp_path):
-    write_table(tmp_path / "dc_op.txt", ["v(vout)", "v(vout)", "v(vin)"], [[1.6488, 1.6488, 1.65]])
-    write_table(tmp_path / "dc_tf.txt", ["transfer_function", "transfer_function"], [[1.0, 1.0]])
+    write_table(tmp_path / "dc_tf.txt", DC_COLUMNS, [[1.0, 1.0, -0.0012]])
     assert measure.dc(str(tmp_path))["offset_mv"] == pytest.approx(-1.2, abs=1e-6)
+
+
+def test_dc_without_its_offset_fails(tmp_path):
+    write_table(tmp_path / "dc_tf.txt", ["transfer_function", "transfer_function"], [[1.0, 1.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.dc(str(tmp_path))
 
 
 def test_function_bench_figures(tmp_path):
