@@ -145,6 +145,18 @@ datasheet-runs: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUNS) doc
 
+# DATASHEET OF RASBIQ4
+# Run once outside CI, after `signoff run signoff/rasbiq4.toml`, whose trim runs give the codes and
+# the trimmed responses.
+.PHONY: datasheet4-runs
+datasheet4-runs: setup layout
+	@test -d build/signoff/rasbiq4/spec/trim || { echo "run signoff/rasbiq4.toml first"; exit 2; }
+	signoff sim datasheet/datasheet4.toml offset_budget $(NINE_POINTS) -j 8 --out $(DATASHEET_RUNS)/offset_budget4
+	@mkdir -p build/datasheet
+	$(PYTHON) scripts/datasheet.py sections $(DATASHEET_RUNS)/offset_budget4 build/signoff/rasbiq4 build/datasheet/offset_budget4.md
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_datasheet.py rasbiq4 build/signoff/rasbiq4 doc/response_rasbiq4_corners.png
+
 # MODEL
 # The response runner is compiled into a fresh temporary folder on every call, because the model
 # bench may run it at several corners at once. PARAMETERS names the parameter file.

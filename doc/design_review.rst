@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. A review of the drawn core and of the IP in use added F4 to F12, a review of the plan beyond the specification (input range, power-down, the bias and buffer drawn, the assembled IP and the fourth-order variant) added R14 to R18, a review of the IP with its filtered pair wells added F13 and F14, and a review of the quiet-well plan added R19 and R20. Each finding below is folded into the design or stands in signoff/pending, eases no limit, and has a test or run that covers it.
+The plan was reviewed before any design work, by reading and by hand arithmetic on the kit's parameters, and a second review added one case later. A review of the layout, model and datasheet plan added R9 to R13, and a review of the first whole circuit added F1 to F3. A review of the drawn core and of the IP in use added F4 to F12, a review of the plan beyond the specification (input range, power-down, the bias and buffer drawn, the assembled IP and the fourth-order variant) added R14 to R18, a review of the IP with its filtered pair wells added F13 and F14, a review of the quiet-well plan added R19 and R20, and a review of the fourth-order variant added F15 to F17. Each finding below is folded into the design, stands in signoff/pending or is recorded, eases no limit, and has a test or run that covers it.
 
 Unless a row says otherwise, the results column of rows R1 to F3 gives what ``signoff run signoff/rasbiq.toml`` showed on 2026-12-25, before the changes that rows F4 to R18 caused (the design at commit 584e7a9), with the core drawn and extracted (capacitance of the wiring included) and the bias and buffer as schematic transistors with estimated wire loads. signoff labels every such row "met on the schematic", because two of its three cells are schematic; the core in those runs is the extracted one. Figures of the drawn core alone come from ``signoff run signoff/core.toml`` on the same day.
 
@@ -118,7 +118,7 @@ Unless a row says otherwise, the results column of rows R1 to F3 gives what ``si
      - Trim bench at a fixed code over temperature and supply, recorded.
      - The datasheet's table of f0 at code 6 from ``make datasheet-runs``. At tt f0 is +19.3% at -40 C and -12.9% at 85 C against 27 C, and moves by less than 0.5% over 3.0 to 3.6 V. To hold it, iref must scale by 0.766 at -40 C and 1.218 at 85 C, within 2.1% of a current proportional to absolute temperature. Recorded.
 
-Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasbiq.toml`` and ``signoff run signoff/core.toml`` of 2026-12-25 after the changes that they caused: the core drawn with its dummies, power-down switches and pair-well filter, and the bias and buffer schematic. The power-down figures come from ``signoff sim signoff/rasbiq.toml powerdown`` of the same day on the same netlists.
+Rows F4 to F12, R14, R15 and R17 take their results from ``signoff run signoff/rasbiq.toml`` and ``signoff run signoff/core.toml`` of 2026-12-25 after the changes that they caused: the core drawn with its dummies, power-down switches and pair-well filter, and the bias and buffer schematic. The power-down figures come from ``signoff sim signoff/rasbiq.toml powerdown`` of the same day on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,8 @@ Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasb
      - rasbiq4's section A slews its n2 from 0 V on one tail current, close to the startup row's 30 us.
      - medium
      - The startup row at every corner and at ff, -40 C for rasbiq4; the power-down switches can hold the section nodes at vref until the bias settles.
-     - Function bench for rasbiq4.
-     - Open; rasbiq4 is not built yet (signoff/pending).
+     - Function bench for rasbiq4: the locked startup row at every corner, and the project row startup_cold at fast, -40 C, code 1.
+     - vout - vin 30 us after the ramp is +0.16 to +0.33 mV at the three corners and -0.16 mV at fast, -40 C, code 1, with both sections extracted. The hold was not needed. The same run at code 0, a code the trim never picks there, still reads +129 mV at slow, -40 C (and -5.6 mV at tt), so a part that powers up before its trim code is loaded starts more slowly. Met.
    * - R17
      - The assembled IP's LVS would meet the top level's estimated wire loads, and a flat extraction would count them twice.
      - medium
@@ -213,7 +213,9 @@ Rows F4 to F12 and R14 to R18 take their results from ``signoff run signoff/rasb
      - low
      - Budget restated at 34 uA (112 uW) at tt and code 15.
      - Power row for rasbiq4.
-     - Open; rasbiq4 is not built yet (signoff/pending).
+     - 120.2 uW at tt and code 15 against 90.1 uW for rasbiq, so the second section's four tails draw 9.1 uA, 2.3 uA each, as the first section's do. That is 7% over the restated budget of 112 uW and inside the locked 150 uW. Met.
+
+Rows R16 and R18 take their results from ``signoff run signoff/rasbiq4.toml`` in the clean-clone .ci/run of 2026-12-26, with the two section cores drawn and extracted beside the bias and the buffer.
 
 Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.toml`` (11 min 48 s) and ``signoff run signoff/core.toml`` of 2026-12-25 on the design with the quiet pair well, the core drawn and extracted and the bias and buffer schematic, and from the runs that each row names.
 
@@ -252,3 +254,37 @@ Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.
      - Row wakeup_floor (powerdown bench at slow 85 C with the input at 1.55 V); the datasheet's power-up run (benches/powerup.sp, slow 85 C, input at 1.55 V, pd low).
      - wakeup_floor 9.44 us (limit 20 us). After a power-up with pd low vout is back within 1 mV at the range floor after 257 us, and the well within 10 mV of vdd after 406 us (``make datasheet-runs``). Met.
 
+
+Review of the fourth-order variant
+----------------------------------
+
+rasbiq4 was reviewed by its sign-off in the clean-clone .ci/run of 2026-12-26 (commit 39e8be5), by the section cores' runs in the same CI, by ``make datasheet4-runs``, and by scratch runs on the schematic sections that the notes name. None eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 20 22 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - F15
+     - Whole units set the sections' ratios, and the neighbouring maps move the gain at 150 kHz by 0.3 dB or more, while the mirror pole and the trim step spread it over the nine points by 0.68 dB against a window of 0.70 dB.
+     - medium
+     - None yet: a smaller unit for the sections or a transconductor whose mirror pole moves Q less (note Section ratios in whole units).
+     - Project rows shape_150k and model_shape of signoff/rasbiq4.toml.
+     - -0.64 dB at slow -40 C to +0.044 dB at fast 85 C, missed at one point; model_shape -0.027 dB at fast. Open (signoff/pending).
+   * - F16
+     - Section B's resonance carries the supply ripple that enters its own n1 to the output near f0.
+     - medium
+     - None yet: less supply coupling into section B's n1 (note Supply rejection of the fourth-order variant).
+     - Project row psrr_band of signoff/rasbiq4.toml.
+     - 39.1 to 43.1 dB, worst at fast 85 C at 200 kHz, against at least 50 dB. Open (signoff/pending).
+   * - F17
+     - A part that powers up at code 0, before its trim code is loaded, starts more slowly: at slow -40 C section A's n2 slews on the least tail current.
+     - low
+     - None needed at the codes that the trim picks; the hold switches can keep the sections at vref until the code is loaded.
+     - The function bench of the sign-off at code 0, which prints vout - vin 30 us after the ramp; no row holds it.
+     - +129 mV at slow -40 C and -5.6 mV at tt at code 0, against +0.16 to +0.33 mV at the default code and -0.16 mV at fast -40 C, code 1. Recorded.

@@ -1066,8 +1066,8 @@ def missing_reference(folder):
 
 POSTS = {"common_mode": common_mode, "offset_budget": offset_budget, "powerup": powerup,
          "missing_reference": missing_reference}
-USAGE = ("usage: datasheet.py {common_mode|offset_budget|powerup|missing_reference|offset_groups}, datasheet.py tables RUNS OUTPUT "
-         "or datasheet.py capacitance NETLIST")
+USAGE = ("usage: datasheet.py {common_mode|offset_budget|powerup|missing_reference|offset_groups}, datasheet.py tables RUNS OUTPUT, "
+         "datasheet.py sections BUDGET_RUN TRIM_RUN OUTPUT or datasheet.py capacitance NETLIST")
 
 
 def main(arguments):

@@ -313,6 +313,40 @@ def test_offset_sources_need_a_gain():
         datasheet.offset_sources(budget_op([0.1] * 4), 0.0)
 
 
+def section_row(vin=1.65, n2a=1.65, n2=1.65, vout=1.65):
+    values = {"v(vout)": vout, "v(vin)": vin, "v(xdut.n2)": n2, "v(xdut.n2a)": n2a}
+    for name in datasheet.SECTION_COLUMNS[4:]:
+        values[name] = 1.65
+    return values
+
+
+def test_section_shares_add_up_to_the_offset():
+    shares = datasheet.section_shares(section_row(n2a=1.6504, n2=1.6497, vout=1.6499))
+    assert shares["section_a"] == pytest.approx(0.4e-3)
+    assert shares["section_b"] == pytest.approx(-0.7e-3)
+    assert shares["buffer"] == pytest.approx(0.2e-3)
+    assert sum(shares.values()) == pytest.approx(-0.1e-3)
+
+
+def test_offset_budget_of_two_sections(tmp_path):
+    for code, n2a in ((0, 1.6502), (15, 1.6490)):
+        values = section_row(n2a=n2a, n2=1.65, vout=1.65)
+        write_point(tmp_path / f"offset_budget_sections_{code}", datasheet.SECTION_COLUMNS,
+                    [values[name] for name in datasheet.SECTION_COLUMNS])
+    figures = datasheet.offset_budget(str(tmp_path))
+    assert figures["section_a_code0_mv"] == pytest.approx(0.2)
+    assert figures["section_b_code15_mv"] == pytest.approx(1.0)
+    assert figures["offset_code15_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_offset_budget_of_two_sections_with_a_code_missing_fails(tmp_path):
+    values = section_row()
+    write_point(tmp_path / "offset_budget_sections_0", datasheet.SECTION_COLUMNS,
+                [values[name] for name in datasheet.SECTION_COLUMNS])
+    with pytest.raises(MeasureError):
+        datasheet.offset_budget(str(tmp_path))
+
+
 def write_cell_runs(folder, code, gm, go_current):
     write_table(os.path.join(folder, f"cell_gm_{code}"), ["frequency", "i(vhold)", "i(vhold)"], [[1.0, gm, 0.0]])
     write_table(os.path.join(folder, f"cell_go_{code}"), ["frequency", "i(vhold)", "i(vhold)"], [[1.0, go_current, 0.0]])

@@ -31,84 +31,78 @@ Each section of rasbiq4 is the core's wiring with its own capacitor array (cells
 
 ## Results
 
-All figures come from `signoff run signoff/rasbiq.toml` of 2026-12-25 and from the runs of the three block configurations (core, bias and buffer) on the same day, the runs that .ci/run makes on a fresh clone. All three blocks are drawn, and every row simulates the netlists extracted from their GDS, with the capacitance of their wiring. Only the top level's wiring between the blocks is still an estimate (cells/wire_loads.spice, four wire loads that the benches add beside the top cell). The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs) and fast (ff, 3.6 V, bcs), each also at -40, 27 and 85 C where the row asks.
+All figures come from the clean-clone run of .ci/run on 2026-12-26 (commit 39e8be5), which runs `signoff run` on signoff/rasbiq.toml, signoff/rasbiq4.toml and the three block configurations at once. rasbiq ended SIGNOFF PASS, and rasbiq4 SIGNOFF OPEN, with every locked row met and three project rows on the pending list. Every block is drawn, and every row simulates the netlists extracted from their GDS, with the capacitance of their wiring. Only the top level's wiring between the blocks is still an estimate (cells/wire_loads.spice, the wire loads that the benches add beside the top cell). The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs, -40 C) and fast (ff, 3.6 V, bcs, 85 C), each also at -40, 27 and 85 C where the row asks. A cell gives the worst figure, the range over the row's points and where the worst lies.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| corner_frequency | 190 to 210 kHz | 194.9 kHz (range 194.9 to 203.0) | tt -40 C, code 3 | met |
-| dc_gain | 0 +- 0.5 dB | -0.005 dB | fast, code 15 | met |
-| offset | +- 2 mV | -0.44 mV | slow 85 C, code 14 | met |
-| offset_sigma | at most 3 mV | 1.26 mV | tt, 30 samples | met |
-| thd | at most -35 dBc | -52.3 dBc | slow, code 0 | met |
-| phase_margin | at least 55 deg | 59.2 deg | fast, switch closed | met |
-| power | at most 150 uW | 90.1 uW | tt, code 15 | met |
-| function_typical | 0 +- 0.2 dB | -0.011 dB | tt | met |
-| function | 0 +- 0.5 dB | -0.030 dB | slow, code 0 | met |
-| startup | +- 10 mV | +0.21 mV | fast | met |
-| model_agreement | +- 3 % | +1.22 % (-1.22 to +1.22) | slow, code 6 | met, model against transistors (the one-cell run is a schematic cell with G3's drawn wiring) |
-| noise (stretch) | at most 150 uVrms | 70.4 uVrms | fast | met, estimated from .noise |
-| psrr (stretch) | at least 40 dB | 70.3 dB | fast | met |
+| locked row | limit | rasbiq | rasbiq4 |
+|---|---|---|---|
+| corner_frequency | 190 to 210 kHz | 194.9 kHz (194.9 to 203.0), tt -40 C | 194.2 kHz (194.2 to 202.0), fast 27 C |
+| dc_gain | -0.5 to 0.5 dB | -0.0051 dB (-0.0051 to -0.0028), fast code 15 | -0.010 dB (-0.010 to -0.0055), fast code 15 |
+| offset | -2 to 2 mV | -0.44 mV (-0.44 to 0.15), slow 85 C | -0.80 mV (-0.80 to 0.34), slow 85 C |
+| offset_sigma | at most 3 mV | 1.59 mV, tt, sigma of 30 samples | 2.32 mV, tt, sigma of 30 samples |
+| thd | at most -35 dBc | -52.3 dBc (-66.6 to -52.3), slow code 0 | -47.0 dBc (-61.6 to -47.0), slow code 0 |
+| phase_margin | at least 55 deg | 59.2 deg (59.2 to 94.1), fast switch closed | 59.7 deg (59.7 to 94.1), fast switch closed |
+| power | at most 150 uW | 90.1 uW, tt code 15 | 120.2 uW, tt code 15 |
+| function_typical | -0.2 to 0.2 dB | -0.010 dB, tt | -0.0082 dB, tt |
+| function | -0.5 to 0.5 dB | -0.030 dB (-0.030 to -0.0052), slow code 0 | -0.027 dB (-0.027 to -0.0017), slow code 0 |
+| startup | -10 to 10 mV | 0.21 mV (-0.0030 to 0.21), fast | 0.33 mV (0.16 to 0.33), fast |
+| model_agreement | -3 to 3 % | 1.22 % (-1.22 to 1.22), slow | 1.30 % (-1.13 to 1.30), slow |
+| noise (stretch) | at most 150 uVrms | 70.4 uVrms (51.1 to 70.4), fast | 110.4 uVrms (79.8 to 110.4), fast |
+| psrr (stretch) | at least 40 dB | 70.3 dB (70.3 to 71.3), fast | 61.1 dB (61.1 to 62.3), fast |
 
-Drawing the bias and the buffer moved five rows by more than a tenth of their margin, against the run with those two blocks as schematic transistors with estimated wire loads (the sign-off run of commit 6964a69):
+rasbiq4 meets every locked row. Its offset is the two sections' residuals and the buffer's, -0.41 mV from each section at slow 85 C (see the datasheet's rasbiq4 section), and its offset sigma of 2.32 mV holds the two sections' mismatch beside the buffer's. The second section's four tails add 9.1 uA at code 15, 30 uW at tt.
 
-| row | schematic bias and buffer | all three extracted |
-|---|---|---|
-| offset_sigma | 1.49 mV | 1.26 mV |
-| phase_margin | 60.5 deg | 59.2 deg |
-| gain_margin | 13.8 dB | 14.7 dB |
-| psrr_band | 50.8 dB | 51.2 dB |
-| psrr_1mhz | 44.5 dB | 45.2 dB |
+Against the sign-off run of 2026-12-25, rasbiq's figures moved only where its benches did. The whole-chain transients now run at reltol 1e-3 and a 50 ns step limit, which moved THD by at most 0.2 dB. The decks now also define rasbiq4, and that changed ngspice's seeded mismatch draws: sample 1 of the dc bench at tt reads +5.39 mV with the new deck and -0.91 mV with the old one on the same netlists (scratch runs). So offset_sigma reads 1.59 mV against 1.26 mV, with that one sample at +5.4 mV, and dc_gain_samples +0.083 dB against +0.132 dB. With 30 samples a sigma is known to about 13%. The note Held clock edges set the time step (doc/failures) gives the bench changes that brought CI back under 15 minutes with both variants.
 
-The phase margin fell by 1.3 degrees at fast with the switch closed, because the drawn buffer adds its wiring to the first stage and to Cc's plates. The extracted buffer alone gives 58.1 degrees there (signoff/buffer.toml). The offset sigma fell because the extraction gives every finger its own device and its own mismatch draw. The rejection gained about half a decibel in the band and at 1 MHz, and dc_gain_samples moved from +0.091 to +0.132 dB, a tenth of its margin.
+The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape of each variant, the alias rejection of rasbiq4, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage, power-down and each drawn block alone. Rows marked missed stand on the pending list.
 
-The quiet pair well (Design review, F13) had earlier moved some locked rows against the design with all four wells on a filtered vdd. The trimmed response lost some Q when GQ's and G3's wells left the filtered node, which their gate capacitance had tied to n1, and the lowest trimmed corner fell from 195.9 to 194.9 kHz. model_agreement went from +0.33 to +0.49 % to about +-1.2 %, because the model gives all four cells the parameters of one cell (G3, with its well on its source), while G1 and G2 sit on the quiet well (see The model). The rejection at 1 kHz is 70.3 dB, against 96 dB with every well on its source, because the quiet well still follows vdd below its corner near 2 kHz.
+| project row | limit | rasbiq | rasbiq4 |
+|---|---|---|---|
+| operating_point | at most 50 mV | 0.50 mV (0.16 to 0.50), slow 85 C | 1.02 mV (0.27 to 1.02), slow 85 C |
+| operating_point_typical | at most 50 mV | 0.22 mV, tt 27 C | (not a row) |
+| butterworth_shape | -0.56 to 0.04 dB | -0.42 dB (-0.42 to -0.29), slow -40 C | (not a row) |
+| shape_150k | -0.76 to -0.06 dB | (not a row) | 0.044 dB (-0.64 to 0.044), fast 85 C **missed** |
+| shape_150k_typical | -0.76 to -0.06 dB | (not a row) | -0.34 dB, tt 27 C |
+| shape_peaking | at most 0.5 dB | (not a row) | 0.25 dB (0 to 0.25), fast 85 C |
+| alias_rejection | at least 50 dB | (not a row) | 70.4 dB (70.4 to 75.7), slow -40 C |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 kHz (194.9 to 203.0), tt -40 C | 194.2 kHz (194.2 to 202.0), fast 27 C |
+| trim_code_inside | codes 1 to 14 | code 14 (1 to 14), slow 85 C | code 1 (1 to 13), fast -40 C |
+| offset_schematic | -1.5 to 1.5 mV | -0.44 mV (-0.44 to 0.15), slow 85 C | (not a row) |
+| peaking | at most 0.2 dB | 0 dB, tt 27 C | (not a row) |
+| cell_gain | at least 650 | 1739 (1739 to 2754), slow 85 C | (not a row) |
+| gain_margin | at least 10 dB | 14.7 dB (14.7 to 34.6), slow switch open | 14.8 dB (14.8 to 34.6), slow switch open |
+| dc_gain_samples | -0.5 to 0.5 dB | 0.083 dB (-0.081 to 0.083), tt -40 C sample 1 | -0.16 dB (-0.16 to 0.12), tt -40 C sample 13 |
+| dc_gain_samples_typical | -0.5 to 0.5 dB | 0.077 dB (-0.073 to 0.077), tt sample 1 | -0.15 dB (-0.15 to 0.10), tt sample 13 |
+| model_shape | -0.56 to 0.04 dB | -0.37 dB (-0.37 to -0.29), slow | -0.027 dB (-0.50 to -0.027), fast **missed** |
+| range_low | at most 1.55 V | 1.547 V (1.280 to 1.547), slow 85 C | 1.542 V (1.291 to 1.542), slow 85 C |
+| range_high | at least 1.75 V | 1.781 V (1.781 to 1.879), slow 85 C | 1.777 V (1.777 to 1.842), slow 85 C |
+| well_sag | at most 10 mV | 2.28 mV (1.47 to 2.28), fast 85 C, 60 pA | 2.28 mV (1.51 to 2.28), fast 85 C, 60 pA |
+| range_low_leak | at most 1.55 V | 1.547 V (1.280 to 1.547), slow 85 C, 60 pA | 1.542 V (1.291 to 1.542), slow 85 C, 60 pA |
+| range_high_leak | at least 1.75 V | 1.781 V (1.781 to 1.879), slow 85 C, 60 pA | 1.777 V (1.777 to 1.838), slow 85 C, 60 pA |
+| psrr_band | at least 50 dB | 51.2 dB (51.2 to 55.6), fast 85 C | 39.1 dB (39.1 to 43.1), fast 85 C **missed** |
+| psrr_1mhz | at least 40 dB | 45.2 dB (45.2 to 45.6), slow | 42.4 dB (42.4 to 43.5), slow |
+| pd_current | at most 20 nA | 0.31 nA (0.075 to 0.31), fast 85 C | 0.47 nA (0.14 to 0.47), fast 85 C |
+| wakeup | at most 20 us | 10.7 us (8.86 to 10.7), slow -40 C | 15.2 us (12.2 to 15.2), slow 27 C |
+| wakeup_floor | at most 20 us | 9.55 us, slow 85 C, input at 1.55 V | 12.8 us, slow 85 C, input at 1.55 V |
+| pd_vout_leak | at most 1 nA | 0.34 nA (0.16 to 0.34), fast 85 C | 0.34 nA (0.16 to 0.34), fast 85 C |
+| pd_toggle_gain | -0.05 to 0.05 dB | -0.0033 dB (-0.0033 to -0.0031), slow | -0.0094 dB (-0.0094 to -0.0092), slow |
+| pd_toggle_thd | -3 to 3 dB | 0.79 dB (0.19 to 0.79), fast | 1.25 dB (0.47 to 1.25), fast |
+| startup_cold | -10 to 10 mV | (not a row) | -0.16 mV, fast -40 C, code 1 |
+| core_offset, section_a_offset, section_b_offset (each core alone, tails at code 15; signoff/core.toml) | -2 to 2 mV | -0.52 mV, slow 85 C | -0.52 mV each, slow 85 C |
+| tail_current_steps (bias alone, codes 6 and 15 against code 0; signoff/bias.toml) | at most 3 % | 0.18 %, slow 85 C | the same block |
+| buffer_phase_margin (buffer alone into the ADC load, locked; signoff/buffer.toml) | at least 55 deg | 58.1 deg, fast, switch closed | the same block |
 
-The project adds its own rows to the locked ones. They hold the design review's covering tests, the Butterworth shape, the input range, the supply rejection in the band and at 1 MHz, the quiet well's leakage, power-down and each drawn block alone.
+rasbiq4's shape misses at one point. Its gain at 150 kHz spreads from -0.64 dB at slow -40 C to +0.044 dB at fast 85 C, 0.68 dB against a window of 0.70 dB, and the whole units of the sections' capacitor arrays leave no ratio that centres it (note Section ratios in whole units). The model follows the transistors, so model_shape misses at fast too. Its supply rejection in the band is 39 to 43 dB, worst at 200 kHz, because section B's resonance at Q 1.31 carries the ripple that it takes in on its own n1 (note Supply rejection of the fourth-order variant). The stretch row dc_gain_sigma reads 0.071 dB against our 0.06 dB aim, as the two sections' tails add their mismatch.
 
-| project row | limit | worst | where | status |
-|---|---|---|---|---|
-| butterworth_shape (gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.421 dB (range -0.421 to -0.286) | slow -40 C | met |
-| corner_frequency_margin | 193.8 to 205.9 kHz | 194.9 kHz | tt -40 C, code 3 | met |
-| trim_code_inside | codes 1 to 14 | code 1 at fast -40 C, code 14 at slow 85 C | | met |
-| offset_schematic | +- 1.5 mV | -0.44 mV | slow 85 C | met |
-| peaking | at most 0.2 dB | 0 dB | tt 27 C | met |
-| operating_point (worst vout - vin over the 16 codes) | at most 50 mV | 0.50 mV | slow 85 C | met |
-| cell_gain (one schematic transconductor on the extracted bias, code 15) | at least 650 | 1739 | slow 85 C | met |
-| gain_margin (buffer loop, switch open and closed) | at least 10 dB | 14.7 dB | slow, switch open | met |
-| dc_gain_samples (each of the 30 samples) | 0 +- 0.5 dB | +0.132 dB | tt -40 C, sample 22 | met |
-| dc_gain_sigma (stretch, our aim) | at most 0.06 dB | 0.046 dB | tt -40 C | met |
-| model_shape (the model's own gain at 100 kHz against DC) | -0.56 to 0.04 dB | -0.370 dB (range -0.370 to -0.289) | slow, code 6 | met, model |
-| range_low (DC input floor, 1 mV window) | at most 1.55 V | 1.547 V | slow 85 C, code 14 | met |
-| range_high (DC input ceiling, 1 mV window) | at least 1.75 V | 1.781 V | slow 85 C, code 14 | met |
-| well_sag (quiet well below vdd with 60 pA drawn from it, 85 C) | at most 10 mV | 2.28 mV | fast 85 C | met |
-| range_low_leak (the floor with 60 pA drawn from the well) | at most 1.55 V | 1.547 V | slow 85 C | met |
-| range_high_leak (the ceiling with 60 pA drawn from the well) | at least 1.75 V | 1.781 V | slow 85 C | met |
-| psrr_band (worst supply rejection from 1 kHz to 200 kHz) | at least 50 dB | 51.2 dB | fast 85 C, at 200 kHz | met |
-| psrr_band_aim (stretch) | at least 57 dB | 51.2 dB | fast 85 C | missed, printed |
-| psrr_1mhz (supply rejection at 1 MHz; our aim 50 dB) | at least 40 dB | 45.2 dB | slow | met, short of the aim |
-| pd_current (from vdd with pd high, reference output included) | at most 20 nA | 0.31 nA | fast 85 C | met |
-| pd_current_aim (stretch) | at most 5 nA | 0.31 nA | fast 85 C | met |
-| wakeup (pd falling to vout within 1 mV) | at most 20 us | 10.6 us | slow -40 C, code 6 | met |
-| wakeup_floor (the same with the input at 1.55 V) | at most 20 us | 9.56 us | slow 85 C, code 14 | met |
-| pd_vout_leak (vout forced to 0.3 and 3.0 V in power-down) | at most 1 nA | 0.34 nA | fast 85 C | met |
-| pd_toggle_gain (20 kHz gain after a second wake-up, against never asleep) | 0 +- 0.05 dB | -0.0033 dB | slow | met |
-| pd_toggle_thd (the same for THD) | 0 +- 3 dB | +0.78 dB | fast | met |
-| core_offset (core alone, tails at the top code; signoff/core.toml) | +- 2 mV | -0.52 mV | slow 85 C | met |
-| tail_current_steps (bias alone, codes 6 and 15 against code 0; signoff/bias.toml) | at most 3 % | 0.18 % | slow 85 C | met |
-| buffer_phase_margin (buffer alone into the ADC load, locked; signoff/buffer.toml) | at least 55 deg | 58.1 deg | fast, switch closed | met |
+The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast for rasbiq, and 3, 6 and 9, 5, 9 and 13, and 1, 3 and 6 for rasbiq4, whose bias block drives all eight tails. Rejection at 1.02 MHz is 70.4 to 75.7 dB for rasbiq4, against about 30 dB for rasbiq. The planted faults, each caught in its configuration:
 
-The in-band rejection is 54.3 dB worst on the schematic core (`signoff sim signoff/rasbiq.toml psrr --corner tt,slow,fast --at temp=-40,27,85 --schematic` of 2026-12-25) and 51.2 dB on the extracted IP, short of our 57 dB aim, which is what a well held by an ideal source gave on the design with four filtered wells. On this design an ideal well does not help. In a scratch run at the worst crossing on the design with the schematic bias and buffer, the well held by 1 nF gave 48.0 dB against 49.9 dB without it, because the well's residual ripple partly cancels the main path (note In-band rejection at a crossing). Scratch runs at tt, 27 C on copies of the extracted netlist put about 1.9 dB of the extracted core's loss on vbt's wiring and 1.7 dB on GQ's and G3's tails (Design review, F13). The toggle rows moved because the run that never sleeps powers up with pd low, so its quiet well is still settling while the 20 kHz tone is read, and the run that wakes twice starts with the well at vdd.
+- a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point_typical (rasbiq);
+- three C2 units wired to n1 in both the schematic and the core's unit map, caught by peaking at tt (rasbiq);
+- the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape (rasbiq);
+- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak (rasbiq);
+- section B built with section A's capacitors, in its schematic and unit map, caught by shape_150k_typical (rasbiq4), where the trim runs out of codes and the gain at 150 kHz falls to -3.3 dB;
+- a mirror gate line drawn one segment short, caught by LVS (core), and a bit 1 unit of the trim array drawn onto bit 0's line, caught by LVS (bias).
 
-The trim picks codes 3, 7 and 10 at tt (-40, 27 and 85 C), 6, 10 and 14 at slow and 1, 4 and 6 at fast. Four planted faults are caught in the rasbiq run on the extracted IP:
-
-- a trim bench that loses its convergence aids and falls back to a transient operating point, caught by operating_point;
-- three C2 units wired to n1 in both the schematic and layout/core.py, caught by peaking at tt;
-- the two capacitor groups wired to each other's node, again in both, caught in the model by model_shape;
-- G2's and GQ's pair wells swapped, in both, so G2 loses the body effect that holds the floor of the range, caught by range_low_leak.
-
-The core run catches a mirror gate line drawn one segment short, and the bias run a bit 1 unit of the trim array drawn onto bit 0's line, both by LVS.
-
-The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on the design with all three blocks extracted, and every row was met, the closest psrr_band at 50.36 dB for slow transistors with fast passives at 85 C; the note Crossings of the ranges (doc/) records them. What is not built yet stands in signoff/pending.
+The crossings of the ranges that the locked corners leave out (ss at 3.6 V, ff at 3.0 V, and passives against transistors) were run with `make crossings` on rasbiq with all three blocks extracted, before rasbiq4, and every row was met, the closest psrr_band at 50.36 dB for slow transistors with fast passives at 85 C; the note Crossings of the ranges (doc/) records them. They have not been run for rasbiq4. What is not built yet stands in signoff/pending.
 
 ## The drawn core
 
@@ -179,19 +173,21 @@ The model bench (benches/model.py, the command bench `model`) writes that set fr
 | slow, -40 C | 6 | 200.37 kHz | 202.82 kHz | +1.22 % | -0.370 dB | -0.421 dB |
 | fast, 85 C | 6 | 197.58 kHz | 195.17 kHz | -1.22 % | -0.289 dB | -0.286 dB |
 
-For rasbiq4, with the section cores still on their schematic and the bias and buffer extracted, `signoff sim signoff/rasbiq4.toml model` gives the figures below. The shape row there is model_shape on the gain at 150 kHz.
+For rasbiq4, on the extracted bias, sections and buffer, the model bench of the sign-off in the clean-clone .ci/run of 2026-12-26 gives the figures below. The shape row there is model_shape on the gain at 150 kHz.
 
 | corner | code | transistors | model | f3db_err_pct | model gain at 150 kHz | transistors' gain at 150 kHz |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 6 | 197.59 kHz | 197.12 kHz | -0.24 % | -0.608 dB | -0.590 dB |
-| slow, -40 C | 6 | 203.77 kHz | 205.37 kHz | +0.79 % | -0.627 dB | -0.691 dB |
-| fast, 85 C | 6 | 201.18 kHz | 197.84 kHz | -1.66 % | -0.391 dB | -0.239 dB |
+| tt, 27 C | 6 | 199.15 kHz | 199.58 kHz | +0.22 % | -0.289 dB | -0.344 dB |
+| slow, -40 C | 5 | 196.08 kHz | 198.63 kHz | +1.30 % | -0.501 dB | -0.639 dB |
+| fast, 85 C | 6 | 202.14 kHz | 199.85 kHz | -1.13 % | -0.027 dB | +0.045 dB |
+
+Like the transistors, the model reads above the -0.06 dB top of the shape window at fast, so model_shape stands on the pending list with shape_150k.
 
 The one-cell run is G3, whose well is on its own source, and the model gives its parameters to all four cells. G1 and G2 sit on the quiet well. In a scratch run of the model bench with the one cell's well on vdd instead, as G1's and G2's are, gm moved by -0.3 to +1.9% and the agreement read +0.89 to +1.07 %. Neither kind of cell alone describes the four, so the agreement is looser than it was with four like cells (+0.33 to +0.49 %). A parameter set for each kind of cell is the fix, and it is not built yet.
 
 These come from the model bench in `signoff run signoff/rasbiq.toml` of 2026-12-25, with the transistors on the extracted bias, core and buffer. `make test` runs the model's self-checking testbench (model/testbench.sv) under Icarus Verilog, on parameter sets whose answers are known, and checks that a garbled or missing set stops it. The THD sweeps, the steps and the dynamic range run on the model with `make model-parameters records`, and once on the transistors with `make records-transistors`. The note Records of the filter (doc/) keeps both. In the records of 2026-12-25 on the design with the quiet well (tt, code 7, extracted core against the model) the model carries the third harmonic within 1.3 dB and the 1% THD amplitude within 1%, but it has no second harmonic, so it reads THD low below 10 kHz and near 100 kHz.
 
-The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range with the THD at its narrowest point, the supply rejection to 10 MHz with the sampling switch closed and open, power-down at the nine points and what a missing reference does, the common-mode range, the tolerance of vref, f0 against temperature with a constant and with a PTAT iref, and the error budget on the extracted IP. `make datasheet-runs` makes its tables and plots.
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every row with its run, the DC input range with the THD at its narrowest point, the supply rejection to 10 MHz with the sampling switch closed and open, power-down at the nine points and what a missing reference does, the common-mode range, the tolerance of vref, f0 against temperature with a constant and with a PTAT iref, and the error budget on the extracted IP. `make datasheet-runs` makes its tables and plots. Its section on rasbiq4 gives every row of the variant, the response at the nine trim points with the rejection at 1.02 MHz, the offset by section, and the power and area; `make datasheet4-runs` makes its table and plot from a sign-off run of rasbiq4.
 
 ## Using it
 
@@ -215,7 +211,7 @@ The main bench of rasbiq4 is `signoff sim signoff/rasbiq4.toml function --corner
 | model/ | rasbiq.sv, the real-number model; testbench.sv, its self-checking testbench; response.sv, which prints the model's -3 dB point; records.sv, the long records |
 | layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks (core.py also draws the two section cores from their unit maps), and rules.py, our own measure of LU.b and the wide-line spacing |
 | signoff/ | rasbiq.toml, rasbiq4.toml, core.toml (the core and both section cores), bias.toml and buffer.toml, the locked limits and the pending list |
-| crossings/, datasheet/, records/ | configurations that include rasbiq.toml for runs outside CI: the crossings, the datasheet's runs and the transistor records |
+| crossings/, datasheet/, records/ | configurations for runs outside CI: the crossings, the datasheet's runs (datasheet.toml on rasbiq.toml, datasheet4.toml on rasbiq4.toml) and the transistor records |
 | scripts/ | check_devices.py (every sg13_hv device inside the model's fitted range), datasheet.py and records.py (the figures of those runs), and the plot scripts |
 | tests/ | tests of every measurement script and of the model, their cases, and the planted faults |
 | doc/ | the datasheet, the records, the design review table, the crossing runs, notes on each design failure, plots |

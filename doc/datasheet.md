@@ -8,6 +8,8 @@ The pin pd powers the IP down. It opens the reference pin and parks it at vdd, s
 
 Every device is sg13_hv, every capacitor cap_cmim and every resistor rppd. All three blocks (the bias, the core and the buffer) are drawn, and the figures below were simulated on the netlists extracted from their GDS unless a table says otherwise. Only the wiring between the blocks is an estimate, four wire loads that the benches add beside the top cell.
 
+The fourth-order variant rasbiq4 has a section of its own at the end.
+
 ## Pins
 
 | pin | direction | description |
@@ -48,7 +50,7 @@ The runs behind every figure:
 The datasheet runs of 23:33 to 00:30 UTC ran in three parts with the commands that `make datasheet-runs` lists. The make target stopped at its first sweep with an unmet row (THD at 200 mVpp at slow, 85 C), so the rest ran by hand with the same commands, and the loop now goes on past unmet rows. The vref and supply-rejection sweeps were then run once more with the temperature given, because the first ones held each point twice.
 | records | `make records-transistors`, `make model-parameters records` | 2026-12-25 | core (transistors); model |
 
-The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. The column below says what was extracted.
+The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs passives) and fast (ff, 3.6 V, bcs passives), each also at -40, 27 and 85 C where a row asks. The column below says what was extracted. The sign-off in the clean-clone .ci/run of 2026-12-26, with rasbiq4 beside it and its bench changes, moved offset_sigma to 1.59 mV, because the seeded mismatch samples drew other values, and THD by at most 0.2 dB; the README gives that run's figures.
 
 | row | limit | figure | where | run | source |
 |---|---|---|---|---|---|
@@ -397,3 +399,106 @@ Datasheet run, trim bench at the nine points, all three blocks extracted.
 | after trim | 194.9 | 203.0 | 1.042 | -2.6 |
 
 The trim brings every point within 2.6% of 200 kHz, inside the 3.8% that its widest step allows.
+
+## rasbiq4
+
+rasbiq4 is the fourth-order variant, with the same pins, operating conditions and blocks. Between the bias block and the buffer it puts two section cores in cascade, section A (Q 0.541, C1 three units and C2 fourteen) on vin and section B (Q 1.307, C1 and C2 seven units each) on section A's n2. Each has the core's wiring of four transconductors, its hold switches and its quiet pair well, so the power-down and the input range work as in rasbiq. One bias block and one trim code set all eight tails.
+
+| run | command | date | blocks extracted |
+|---|---|---|---|
+| sign-off | `signoff run signoff/rasbiq4.toml`, in the clean-clone .ci/run of commit 39e8be5 | 2026-12-26 | bias, section A, section B and buffer |
+| section cores | `signoff run signoff/core.toml`, in the same .ci/run | 2026-12-26 | each core alone |
+| offset by section | `make datasheet4-runs`, on the sign-off's trim codes | 2026-12-26 | bias, section A, section B and buffer |
+
+### Performance of rasbiq4
+
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| corner_frequency | 190 to 210 kHz | 194.2 to 202.0 kHz | worst fast 27 C, code 3 | sign-off |
+| dc_gain | 0 +- 0.5 dB | -0.010 dB | fast, code 15 | sign-off |
+| offset | +- 2 mV | -0.80 mV | slow 85 C, code 13 | sign-off |
+| offset_sigma | at most 3 mV | 2.32 mV | tt, 30 samples | sign-off |
+| thd | at most -35 dBc | -47.0 dBc | slow, code 0 | sign-off |
+| phase_margin | at least 55 deg | 59.7 deg | fast, switch closed | sign-off |
+| power | at most 150 uW | 120.2 uW | tt, code 15 | sign-off |
+| function_typical | 0 +- 0.2 dB | -0.008 dB | tt | sign-off |
+| function | 0 +- 0.5 dB | -0.027 dB | slow, code 0 | sign-off |
+| startup | +- 10 mV | +0.16 to +0.33 mV | fast | sign-off |
+| model_agreement | +- 3 % | -1.13 to +1.30 % | slow | sign-off, model against the transistors |
+| noise (stretch) | at most 150 uVrms | 79.8 to 110.4 uVrms | fast | sign-off, estimated from .noise |
+| psrr (stretch) | at least 40 dB | 61.1 dB | fast | sign-off |
+| shape_150k (gain at 150 kHz against DC) | -0.76 to -0.06 dB | -0.64 to +0.044 dB | fast 85 C | sign-off, missed |
+| shape_peaking | at most 0.5 dB | 0 to 0.25 dB | fast 85 C | sign-off |
+| alias_rejection (at 1.02 MHz) | at least 50 dB | 70.4 to 75.7 dB | slow -40 C | sign-off |
+| corner_frequency_margin | 193.8 to 205.9 kHz | 194.2 to 202.0 kHz | fast 27 C | sign-off |
+| trim_code_inside | codes 1 to 14 | codes 1 to 13 | fast -40 C, slow 85 C | sign-off |
+| operating_point | at most 50 mV | 1.02 mV | slow 85 C | sign-off |
+| gain_margin | at least 10 dB | 14.8 dB | slow, switch open | sign-off |
+| dc_gain_samples | 0 +- 0.5 dB | -0.160 dB | tt -40 C, sample 13 | sign-off |
+| dc_gain_sigma (stretch) | at most 0.06 dB | 0.059 to 0.071 dB | tt -40 C | sign-off, missed |
+| model_shape (the model at 150 kHz) | -0.76 to -0.06 dB | -0.50 to -0.027 dB | fast | sign-off, model, missed |
+| range_low and range_low_leak | at most 1.55 V | 1.542 V | slow 85 C, code 13 | sign-off |
+| range_high and range_high_leak | at least 1.75 V | 1.777 V | slow 85 C, code 13 | sign-off |
+| well_sag (60 pA from each quiet well) | at most 10 mV | 2.28 mV | fast 85 C | sign-off |
+| psrr_band (1 kHz to 200 kHz) | at least 50 dB | 39.1 to 43.1 dB | fast 85 C, at 200 kHz | sign-off, missed |
+| psrr_1mhz | at least 40 dB | 42.4 to 43.5 dB | slow | sign-off |
+| pd_current | at most 20 nA | 0.14 to 0.47 nA | fast 85 C | sign-off |
+| wakeup | at most 20 us | 12.2 to 15.2 us | slow 27 C | sign-off |
+| wakeup_floor (input at 1.55 V) | at most 20 us | 12.8 us | slow 85 C | sign-off |
+| pd_vout_leak | at most 1 nA | 0.16 to 0.34 nA | fast 85 C | sign-off |
+| pd_toggle_gain | 0 +- 0.05 dB | -0.0094 dB | slow | sign-off |
+| pd_toggle_thd | 0 +- 3 dB | +1.25 dB | fast | sign-off |
+| startup_cold (fast -40 C, code 1) | +- 10 mV | -0.16 mV | fast -40 C | sign-off |
+| section_a_offset, section_b_offset (each alone, code 15) | +- 2 mV | -0.52 mV each | slow 85 C | section cores |
+
+The three missed rows and the stretch row stand on the pending list. The shape spreads 0.68 dB over the nine points against a window of 0.70 dB, and whole units of the section arrays leave no ratio that centres it (note Section ratios in whole units). Section B's resonance carries the supply ripple that it takes in on its own n1 to the output near 200 kHz (note Supply rejection of the fourth-order variant). The wake-up is 3 to 5 us longer than rasbiq's, with two sections to settle.
+
+### Response at the nine trim points
+
+![rasbiq4 trimmed response](response_rasbiq4_corners.png)
+
+The trim bench of the sign-off, at the code that each point picks.
+
+| point | code | -3 dB corner (kHz) | gain at 100 kHz (dB) | gain at 150 kHz (dB) | peaking (dB) | rejection at 1.02 MHz (dB) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 3 | 200.0 | -0.049 | -0.422 | 0 | 72.3 |
+| tt 27 C | 6 | 199.1 | +0.008 | -0.344 | 0.009 | 74.3 |
+| tt 85 C | 9 | 200.1 | +0.076 | -0.212 | 0.081 | 75.7 |
+| slow -40 C | 5 | 195.8 | -0.144 | -0.640 | 0 | 70.4 |
+| slow 27 C | 9 | 198.1 | -0.096 | -0.530 | 0 | 71.1 |
+| slow 85 C | 13 | 200.8 | -0.039 | -0.391 | 0 | 72.1 |
+| fast -40 C | 1 | 200.4 | +0.059 | -0.233 | 0.062 | 72.8 |
+| fast 27 C | 3 | 194.2 | +0.129 | -0.236 | 0.138 | 74.2 |
+| fast 85 C | 6 | 202.0 | +0.209 | +0.044 | 0.254 | 74.1 |
+
+The fourth-order Butterworth gives -0.02 dB at 100 kHz, -0.41 dB at 150 kHz and 56.6 dB at 1.02 MHz. The response has a notch near 1.05 MHz and flattens near -70 dB above it, where the sections' feedthrough takes over, so the rejection at 1.02 MHz is some 15 dB better than the ideal filter's and the rejection at 2 MHz and beyond is about 70 dB.
+
+### Offset by section
+
+Datasheet run, at the code that the trim picks. Each stage's share is its output less its input: section A is n2a - vin, section B n2 - n2a and the buffer vout - n2.
+
+| point | code | mean e, section A (mV) | mean e, section B (mV) | section A (mV) | section B (mV) | buffer (mV) | sum (mV) | trim bench (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 3 | -185 | -185 | +0.109 | +0.109 | -0.052 | +0.166 | +0.166 |
+| tt 27 C | 6 | -25 | -25 | +0.018 | +0.018 | -0.002 | +0.035 | +0.035 |
+| tt 85 C | 9 | +160 | +160 | -0.143 | -0.143 | +0.058 | -0.229 | -0.229 |
+| slow -40 C | 5 | -55 | -55 | +0.035 | +0.035 | -0.074 | -0.004 | -0.004 |
+| slow 27 C | 9 | +148 | +148 | -0.119 | -0.119 | -0.029 | -0.267 | -0.267 |
+| slow 85 C | 13 | +381 | +381 | -0.413 | -0.413 | +0.024 | -0.803 | -0.803 |
+| fast -40 C | 1 | -321 | -321 | +0.181 | +0.181 | -0.027 | +0.336 | +0.336 |
+| fast 27 C | 3 | -206 | -206 | +0.138 | +0.138 | +0.031 | +0.306 | +0.306 |
+| fast 85 C | 6 | -32 | -32 | +0.026 | +0.026 | +0.098 | +0.150 | +0.150 |
+
+The two sections carry the same residual at every point, because their cells are alike and sit on one bias line, so the systematic offset of rasbiq4 is about twice a section's plus the buffer's, -0.80 mV at slow 85 C against -0.44 mV for rasbiq. Each section alone gives -0.52 mV at slow 85 C and code 15 (section_a_offset and section_b_offset). The offset sigma over 30 samples is 2.32 mV against 1.59 mV for rasbiq in the same CI run; a split of rasbiq4's sigma by device group was not run.
+
+### Power and area
+
+| quantity | rasbiq | rasbiq4 |
+|---|---|---|
+| supply power, tt, code 15 | 90.1 uW | 120.2 uW |
+| tails at code 15 | four | eight, 2.3 uA each |
+| drawn cores | core, 29,190 um2 | section A 33,054 um2 and section B 29,190 um2 |
+| bias and buffer | 5,923 and 6,331 um2 | the same blocks |
+| drawn blocks in all | 41,444 um2 | 74,498 um2 |
+
+The second section adds 9.1 uA at code 15, its four tails at the current of the first section's. The areas are those of the drawn blocks alone; the assembled IP is not drawn yet.

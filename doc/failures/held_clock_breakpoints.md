@@ -7,9 +7,13 @@ The power-down bench holds the ADC's sampling switch closed in its long runs, so
 The bench held the switch by setting both levels of each clock pulse to the same value and kept the pulse's 1 us period. ngspice still puts a breakpoint at every edge of such a pulse and cuts its step there, so the held clock cost as many points as a running one.
 
 ## Fix
-- The held pulses get a period of 1 s, longer than any run, so they set no breakpoints. The same run then takes 626 points and 3.9 s, and its supply current over the last 100 us is 0.09656 nA against 0.09663 nA before. The power-up and records step decks hold their clocks the same way.
-- The clocked runs (function, pd_toggle and the wake-up of powerdown) limit the step to 50 ns in place of 20 ns. At slow, code 0, the function run fell from 74.5 s to 53.3 s, with THD -52.35 dBc against -52.28 dBc and the gain -0.0297 dB against -0.0299 dB.
-- The trim search bisects the codes, because the corner rises with the code. It runs five AC analyses at most, where it ran sixteen, and picks the same code. The trim bench gave the same figures at tt (-40, 27 and 85 C) as the sign-off run before it.
-- Rows at 27 C that drew the same 30 mismatch samples as offset_sigma, and the typical peaking row, now name no temperature or 27 C, so they share the locked rows' runs.
+- The held pulses get a period of 1 s, longer than any run, so they set no breakpoints. The same run then took 626 points and 3.9 s, and its supply current over the last 100 us was 0.09656 nA against 0.09663 nA before. The power-up and records step decks hold their clocks the same way.
+- Without breakpoints the steps grew long, and the held runs lost convergence at pd's edge at tt -40 C in the first clean-clone CI of both variants. They now step at most 500 ns, which took 913 points and 3.7 s on the failing case.
+- The trim search bisects the codes, because the corner rises with the code. It runs five AC analyses at most, where it ran sixteen, and picks the same code; the trim bench gave the same figures at tt as before. The trim bench no longer adds the responses of codes 0 and 15, which no row reads, except where a datasheet run sets every_code.
+- The clocked runs (function, pd_toggle and the wake-up of powerdown) limit the step to 50 ns in place of 20 ns. function and pd_toggle also run at reltol 1e-3: at slow, code 0, rasbiq4's THD moved from -47.03 to -46.99 dBc and its run took 74 s in place of 107 s.
+- Every operating point falls back to dynamic gmin stepping, and itl2=15 drops a gmin step that has not converged after 15 iterations in place of 100. An operating point of rasbiq4 at tt took 891 iterations in place of 1,620, with the same voltages to ten digits. noopiter saved 100 more but also made the held power-down runs lose convergence, so it is not set.
+- The dc bench reads vout - vin through a probe after tf, so it solves one operating point in place of two, with the same figures.
+- Rows at 27 C that drew the same 30 mismatch samples as offset_sigma, and the typical peaking row, share the locked rows' runs. The planted faults of the trim bench are judged on one typical run, the variant-free cell bench runs for rasbiq alone, and the project rows on long benches come first, so that their runs start early.
+- In CI, rasbiq's sign-off runs at a lower priority than rasbiq4's, which has more to do.
 
-After these changes `signoff run signoff/rasbiq.toml` took 3,394 CPU seconds and passed, beside two other workers on the machine.
+The first clean-clone .ci/run with both variants, with the bisection, the held clocks and the 50 ns limit already in, took 17 min 40 s (7,447 CPU seconds on 8 cores). With everything above but the priority it took 14 min 12 s (commit 39e8be5, 6,111 CPU seconds).
