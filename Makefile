@@ -85,7 +85,7 @@ plots: setup layout
 	$(PYTHON) scripts/plot_response.py build/plots/rasbiq/spec/trim/tt_* doc/response_tt.png \
 	  "Trim bench, tt 3.3 V 27 C, extracted bias, core and buffer, all 16 codes (scripts/plot_response.py)"
 	$(PYTHON) scripts/plot_response.py build/plots/rasbiq4/spec/trim/tt_* doc/response_rasbiq4_tt.png \
-	  "rasbiq4 trim bench, tt 3.3 V 27 C, extracted bias, sections and buffer, all 16 codes (scripts/plot_response.py)" 4
+	  "rasbiq4 trim bench, tt 27 C, extracted blocks, all 16 codes (scripts/plot_response.py)" 4
 
 # SUPPLY REJECTION CURVES
 # BEFORE names the folder of a psrr run at the three corners on an earlier design, made with the

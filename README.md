@@ -16,6 +16,8 @@ Rasbiq is a second-order Butterworth gm-C anti-alias low-pass filter on IHP SG13
 
 Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-integrator loop. Each mirror is sized so that its diode node rests at 1.65 V at typical, where the loop holds every integrator output, so a cell has no systematic offset there. G3 and GQ face the same way, so their residuals cancel at n1 and only G1 and G2 reach the output. G1's and G2's pairs sit on a quiet n-well held near vdd, whose body effect widens the DC input range without carrying the supply into the band. A 4-bit trim of the tail current sets the corner at each process corner. A two-stage Miller buffer drives the ADC's sampling switch. The pin pd powers the IP down to a fraction of a nanoampere, and it wakes in about 10 us.
 
+![Trim bench at typical](doc/response_tt.png)
+
 ```
  rasbiq4
  vin --->[section A]--- n2a --->[section B]--- n2 --->[buffer]---> vout ---> ADC switch, 2 pF
@@ -27,7 +29,7 @@ Four identical transconductors (a PMOS pair on an NMOS mirror load) form a two-i
 
 Each section of rasbiq4 is the core's wiring with its own capacitor array (cells/section_a.spice and cells/section_b.spice, drawn by layout/core.py from their unit maps). One bias block and one trim code drive all eight tails, so one gm sets both f0, and the two ratios were found by simulation, because the mirror pole raises Q most in the high-Q section.
 
-![Trim bench at typical](doc/response_tt.png)
+![rasbiq4 trim bench at typical](doc/response_rasbiq4_tt.png)
 
 ## Results
 
