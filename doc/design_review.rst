@@ -258,7 +258,7 @@ Rows F13, F14, R19 and R20 take their results from ``signoff run signoff/rasbiq.
 Review of the fourth-order variant
 ----------------------------------
 
-rasbiq4 was reviewed by its sign-off in the clean-clone .ci/run of 2026-12-26 (commit 39e8be5), by the section cores' runs in the same CI, by ``make datasheet4-runs``, and by scratch runs on the schematic sections that the notes name. None eases a limit.
+rasbiq4 was reviewed by its sign-off in the clean-clone .ci/run of 2026-12-26 (commit 376a1f7), by the section cores' runs in the same CI, by ``make datasheet4-runs``, and by scratch runs on the schematic sections that the notes name. None eases a limit.
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ Each section of rasbiq4 is the core's wiring with its own capacitor array (cells
 
 ## Results
 
-All figures come from the clean-clone run of .ci/run on 2026-12-26 (commit 39e8be5), which runs `signoff run` on signoff/rasbiq.toml, signoff/rasbiq4.toml and the three block configurations at once. rasbiq ended SIGNOFF PASS, and rasbiq4 SIGNOFF OPEN, with every locked row met and three project rows on the pending list. Every block is drawn, and every row simulates the netlists extracted from their GDS, with the capacitance of their wiring. Only the top level's wiring between the blocks is still an estimate (cells/wire_loads.spice, the wire loads that the benches add beside the top cell). The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs, -40 C) and fast (ff, 3.6 V, bcs, 85 C), each also at -40, 27 and 85 C where the row asks. A cell gives the worst figure, the range over the row's points and where the worst lies.
+All figures come from the clean-clone run of .ci/run on 2026-12-26 (commit 376a1f7), which runs `signoff run` on signoff/rasbiq.toml, signoff/rasbiq4.toml and the three block configurations at once. rasbiq ended SIGNOFF PASS, and rasbiq4 SIGNOFF OPEN, with every locked row met and three project rows on the pending list. Every block is drawn, and every row simulates the netlists extracted from their GDS, with the capacitance of their wiring. Only the top level's wiring between the blocks is still an estimate (cells/wire_loads.spice, the wire loads that the benches add beside the top cell). The corners are the three locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, wcs, -40 C) and fast (ff, 3.6 V, bcs, 85 C), each also at -40, 27 and 85 C where the row asks. A cell gives the worst figure, the range over the row's points and where the worst lies.
 
 | locked row | limit | rasbiq | rasbiq4 |
 |---|---|---|---|

@@ -406,7 +406,7 @@ rasbiq4 is the fourth-order variant, with the same pins, operating conditions an
 
 | run | command | date | blocks extracted |
 |---|---|---|---|
-| sign-off | `signoff run signoff/rasbiq4.toml`, in the clean-clone .ci/run of commit 39e8be5 | 2026-12-26 | bias, section A, section B and buffer |
+| sign-off | `signoff run signoff/rasbiq4.toml`, in the clean-clone .ci/run of commit 376a1f7 | 2026-12-26 | bias, section A, section B and buffer |
 | section cores | `signoff run signoff/core.toml`, in the same .ci/run | 2026-12-26 | each core alone |
 | offset by section | `make datasheet4-runs`, on the sign-off's trim codes | 2026-12-26 | bias, section A, section B and buffer |
 

@@ -16,4 +16,4 @@ The bench held the switch by setting both levels of each clock pulse to the same
 - Rows at 27 C that drew the same 30 mismatch samples as offset_sigma, and the typical peaking row, share the locked rows' runs. The planted faults of the trim bench are judged on one typical run, the variant-free cell bench runs for rasbiq alone, and the project rows on long benches come first, so that their runs start early.
 - In CI, rasbiq's sign-off runs at a lower priority than rasbiq4's, which has more to do.
 
-The first clean-clone .ci/run with both variants, with the bisection, the held clocks and the 50 ns limit already in, took 17 min 40 s (7,447 CPU seconds on 8 cores). With everything above but the priority it took 14 min 12 s (commit 39e8be5, 6,111 CPU seconds).
+The first clean-clone .ci/run with both variants, with the bisection, the held clocks and the 50 ns limit already in, took 17 min 40 s (7,447 CPU seconds on 8 cores). With everything above but the priority it took 14 min 12 s (6,111 CPU seconds), and with the priority too 13 min 17 s (commit 376a1f7, 5,845 CPU seconds), with the same figures.
