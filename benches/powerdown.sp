@@ -69,8 +69,7 @@ reset
 * The sampling switch is held closed in the long runs, because the clock's 2 ns edges would set
 * the time step of hundreds of microseconds and bear on no current drawn here. A held pulse still
 * sets a breakpoint at every edge, so its period runs past the end of the run. The step is
-* limited to 500 ns instead, because unlimited steps lost convergence during the power-up at tt,
-* -40 C.
+* limited to 500 ns instead; unlimited steps lost convergence once at tt, -40 C, with noopiter set.
 alter @vclock[pulse] = [ $&supply $&supply 0 2e-9 2e-9 4.96e-7 1 ]
 alter @vclockb[pulse] = [ 0 0 0 2e-9 2e-9 4.96e-7 1 ]
 save i(vip)

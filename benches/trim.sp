@@ -42,8 +42,7 @@ end
 
 * RESPONSES
 * The search leaves the responses of the codes it tried, the picked code and its neighbour among
-* them. A run that sets every_code adds all 16, for the datasheet.
-.include trim_search.ctl
+* them. A run that sets every_code, for the datasheet, takes all 16 in its place.
 if every_code_run = 1
   foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code = $trim
@@ -52,6 +51,8 @@ if every_code_run = 1
     wrdata trim_ac_$trim v(vout) v(vsig)
     destroy all
   end
+else
+.include trim_search.ctl
 end
 .endc
 .end

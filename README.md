@@ -212,7 +212,7 @@ The main bench of rasbiq4 is `signoff sim signoff/rasbiq4.toml function --corner
 | benches/ | the plain ngspice decks (cell, trim, dc, loop, function, noise, psrr, range, powerdown, pd_toggle, and core, bias and buffer for each drawn block alone), their shared harness, ADC load and trim search (trim_search.ctl, included by the decks that search for the code themselves), and measure.py, which turns each deck's tables into figures; model.py, the model's command bench; the decks of the datasheet and the records |
 | model/ | rasbiq.sv, the real-number model; testbench.sv, its self-checking testbench; response.sv, which prints the model's -3 dB point; records.sv, the long records |
 | layout/ | core.py, bias.py and buffer.py, the drawings of the three blocks (core.py also draws the two section cores from their unit maps), and rules.py, our own measure of LU.b and the wide-line spacing |
-| signoff/ | rasbiq.toml, rasbiq4.toml, core.toml (the core and both section cores), bias.toml and buffer.toml, the locked limits and the pending list |
+| signoff/ | rasbiq.toml, rasbiq4.toml, core.toml (the core and both section cores), bias.toml and buffer.toml; parts/ip.toml, the blocks, options and benches that both variants include; the locked limits and the pending list |
 | crossings/, datasheet/, records/ | configurations for runs outside CI: the crossings, the datasheet's runs (datasheet.toml on rasbiq.toml, datasheet4.toml on rasbiq4.toml) and the transistor records |
 | scripts/ | check_devices.py (every sg13_hv device inside the model's fitted range), datasheet.py and records.py (the figures of those runs), and the plot scripts |
 | tests/ | tests of every measurement script and of the model, their cases, and the planted faults |
