@@ -10,7 +10,7 @@ The bench held the switch by setting both levels of each clock pulse to the same
 - The held pulses get a period of 1 s, longer than any run, so they set no breakpoints. The same run then took 626 points and 3.9 s, and its supply current over the last 100 us was 0.09656 nA against 0.09663 nA before. The power-up and records step decks hold their clocks the same way.
 - Without breakpoints the steps grew long, and the held runs lost convergence at pd's edge at tt -40 C in the first clean-clone CI of both variants. They now step at most 500 ns, which took 913 points and 3.7 s on the failing case.
 - The trim search bisects the codes, because the corner rises with the code. It runs five AC analyses at most, where it ran sixteen, and picks the same code; the trim bench gave the same figures at tt as before. The trim bench no longer adds the responses of codes 0 and 15, which no row reads, except where a datasheet run sets every_code.
-- The clocked runs (function, pd_toggle and the wake-up of powerdown) limit the step to 50 ns in place of 20 ns. function and pd_toggle also run at reltol 1e-3: at slow, code 0, rasbiq4's THD moved from -47.03 to -46.99 dBc and its run took 74 s in place of 107 s.
+- The clocked runs (function, pd_toggle and the wake-up of powerdown) limit the step to 50 ns in place of 20 ns. function and pd_toggle also run at reltol 1e-3: in scratch runs of rasbiq4's sign-off deck (extracted blocks) at slow, code 0, THD moved from -47.03 to -46.99 dBc and its run took 74 s in place of 107 s.
 - Every operating point falls back to dynamic gmin stepping, and itl2=15 drops a gmin step that has not converged after 15 iterations in place of 100. An operating point of rasbiq4 at tt (extracted blocks, scratch run) took 891 iterations in place of 1,620, with the same voltages to ten digits. noopiter saved 100 more but also made the held power-down runs lose convergence, so it is not set.
 - We tried solving the trim bench's 16 operating points as four DC sweeps of the pins trim0 and trim1, each step starting from the last, which cut a trim run from 60 s to 26 s at tt with the same offsets to 10 nV. The planted fault transient_operating_point then stopped the sweeps with "Transient op failed" instead of leaving a half-started circuit, so operating_point could not catch it, and we kept one cold operating point a code.
 - The dc bench reads vout - vin through a probe after tf, so it solves one operating point in place of two, with the same figures.
