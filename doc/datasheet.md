@@ -34,7 +34,7 @@ The iref pin voltages come from the common-mode run below. A current source feed
 | input signal | 60 mVpp nominal; 1% THD at 211 mVpp (tt, 20 kHz, records run) |
 | reference current | 1 uA |
 | vref | within 25 mV of the input's common mode (see vref against the input's level) |
-| load | sg13_hv transmission gate into 2 pF, clocked at 1 MS/s with a 500 ns acquisition |
+| load | sg13_hv transmission gate into 2 pF, clocked at 1 MS/s with a 500 ns acquisition. Between acquisitions the capacitor keeps its last sample or is reset to 1.65 V. A converter that discharges it to vss before each acquisition is not supported, because the buffer does not recharge 2 pF from 0 V within the acquisition, and its samples then fail the offset and gain rows. |
 
 ## Performance
 
